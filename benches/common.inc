@@ -1,0 +1,21 @@
+* CONDITIONS
+.param lp=0
+.param fs={2e9/(1+3*lp)}
+.param tclk={1/fs}
+.param tedge=33.3p
+.param vcm_in=1.65
+.param vfs=0.6
+
+* SUPPLY AND REFERENCE
+VCC vcc 0 {vdd}
+IREF 0 iref 100u
+
+* LOADS AND SOURCE RESISTANCE
+RINP inp_s inp 50
+RINN inn_s inn 50
+CLOADP outp 0 200f
+CLOADN outn 0 200f
+
+XDUT vcc 0 inp inn clkp clkn outp outn iref mode en cowhold
+.include ../circuit/cowhold.spice
+

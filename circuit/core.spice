@@ -1,0 +1,67 @@
+* cowhold sampling core
+
+.subckt core VCC GND BP BN BRP BRN HP HN VCB VCT STP STN SHP SHN SDP SDN SXP SXN
+
+* FOLLOWERS
+* Two Nx=1 cells a side, so each carries 1 mA in fast mode and sits below the fT peak.
+XQF1P RP BP HP GND npn13G2
+XQF2P RP BP HP GND npn13G2
+XQF1N RN BN HN GND npn13G2
+XQF2N RN BN HN GND npn13G2
+
+* REPLICAS
+* Base on the opposite side's B', emitter on this side's H. Two separate cells match the
+* followers' junction area and draw their own mismatch.
+XQR1P RP BRN HP GND npn13G2
+XQR2P RP BRN HP GND npn13G2
+XQR1N RN BRP HN GND npn13G2
+XQR2N RN BRP HN GND npn13G2
+
+* RAIL CASCODES
+* The rail carries I_S in both phases, so it stays one V_BE below VCC.
+XQFC1P VCC VCC RP GND npn13G2
+XQFC2P VCC VCC RP GND npn13G2
+XQFC1N VCC VCC RN GND npn13G2
+XQFC2N VCC VCC RN GND npn13G2
+
+* HOLD CAPACITORS
+XCH1P HP GND cap_cmim w=8.6u l=8.6u          $ 4 units of 112 fF: C_H 450 fF, raw C_je/C_H near -40 dB
+XCH2P HP GND cap_cmim w=8.6u l=8.6u
+XCH3P HP GND cap_cmim w=8.6u l=8.6u
+XCH4P HP GND cap_cmim w=8.6u l=8.6u
+XCH1N HN GND cap_cmim w=8.6u l=8.6u
+XCH2N HN GND cap_cmim w=8.6u l=8.6u
+XCH3N HN GND cap_cmim w=8.6u l=8.6u
+XCH4N HN GND cap_cmim w=8.6u l=8.6u
+
+* TRACK CASCODES
+XQCT1P HP VCT STP GND npn13G2                $ two cells for I_S = 2 mA
+XQCT2P HP VCT STP GND npn13G2
+XQCT1N HN VCT STN GND npn13G2
+XQCT2N HN VCT STN GND npn13G2
+
+* HOLD CASCODES AND THEIR DUMMIES
+* Based on VCB, not VCT: its emitter is left at VCB - V_BE after each hold, and B's
+* jump at the next track edge would otherwise put 1.5 V across it.
+XQCHP BP VCB SHP GND npn13G2                 $ one cell for I_H = 1.1 mA
+XQCHN BN VCB SHN GND npn13G2
+* The dummy gives B' the hold cascode's collector capacitance, so B' keeps B's pole in hold.
+XQDP BRP VCB VCB GND npn13G2
+XQDN BRN VCB VCB GND npn13G2
+
+* DUMP CASCODES
+XQCD1P RP VCT SDP GND npn13G2                $ I_S in hold
+XQCD2P RP VCT SDP GND npn13G2
+XQCD1N RN VCT SDN GND npn13G2
+XQCD2N RN VCT SDN GND npn13G2
+* I_H in track goes to its own diode, not to the rail.
+XQCXP XDP VCT SXP GND npn13G2
+XQCXN XDN VCT SXN GND npn13G2
+XQXDP VCC VCC XDP GND npn13G2
+XQXDN VCC VCC XDN GND npn13G2
+
+* WIRE LOADS
+XCWHP HP GND cparasitic c=8f
+XCWHN HN GND cparasitic c=8f
+
+.ends core

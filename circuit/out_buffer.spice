@@ -1,0 +1,38 @@
+* cowhold output buffer
+
+.subckt out_buffer VCC GND HP HN OUTP OUTN VBC VGN VGF
+
+* FOLLOWERS
+XQB1P CBP HP OUTP GND npn13G2                $ three cells for 3 mA
+XQB2P CBP HP OUTP GND npn13G2
+XQB3P CBP HP OUTP GND npn13G2
+XQB1N CBN HN OUTN GND npn13G2
+XQB2N CBN HN OUTN GND npn13G2
+XQB3N CBN HN OUTN GND npn13G2
+
+* CASCODES
+* Base one V_BE below VCC and collector on a diode, so both sit near one V_BE of V_CE.
+XQBC1P DBP VBC CBP GND npn13G2
+XQBC2P DBP VBC CBP GND npn13G2
+XQBC3P DBP VBC CBP GND npn13G2
+XQBC1N DBN VBC CBN GND npn13G2
+XQBC2N DBN VBC CBN GND npn13G2
+XQBC3N DBN VBC CBN GND npn13G2
+XQBD1P VCC VCC DBP GND npn13G2
+XQBD2P VCC VCC DBP GND npn13G2
+XQBD3P VCC VCC DBP GND npn13G2
+XQBD1N VCC VCC DBN GND npn13G2
+XQBD2N VCC VCC DBN GND npn13G2
+XQBD3N VCC VCC DBN GND npn13G2
+
+* SINKS
+XMBP OUTP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=12 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 0.6 mA in both modes
+XMBFP OUTP VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=48 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 2.4 mA more in fast mode
+XMBN OUTN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=12 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMBFN OUTN VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=48 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* WIRE LOADS
+XCWOP OUTP GND cparasitic c=10f
+XCWON OUTN GND cparasitic c=10f
+
+.ends out_buffer
