@@ -5,7 +5,7 @@
 .include clock.inc
 .param kup=6
 .param kdown=12
-.param tstep=20p
+.param tstep={tedge}
 .param tread={tclk/2+tedge/2+180p}
 .param tstop={(kdown+1)*tclk+10p}
 

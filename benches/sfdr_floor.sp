@@ -15,9 +15,10 @@ RINN inn_s inn 50
 RTERMP inp 0 1meg
 RTERMN inn 0 1meg
 EDRIVE drive 0 inp inn 0.5
-.model sampler sw vt=0 vh=0 ron=20 roff=1e12
-SHOLD drive outp clkp clkn sampler
-CHOLD outp 0 450f
+* The switch conductance follows the clock smoothly, as a transistor's does, so the solver
+* resolves the hold instant instead of snapping to a time step.
+BHOLD drive outp I=(0.05*(1+tanh((v(clkp)-v(clkn))/0.05))/2+1e-12)*(v(drive)-v(outp))
+CHOLD outp 0 550f
 ROUTN outn 0 1
 .include sfdr_stimulus.inc
 

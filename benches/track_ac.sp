@@ -51,6 +51,14 @@ let ratio_p = leak_p/follow_p
 let ratio_n = leak_n/follow_n
 let replica_leak_pct = 100*((ratio_p+ratio_n+abs(ratio_p-ratio_n))/2)
 print replica_leak_pct
+
+* follower headroom at full scale both ways
+let headroom_p = v(xdut.xcore.rp)-v(xdut.hp)
+let headroom_n = v(xdut.xcore.rn)-v(xdut.hn)
+meas tran qf_p min headroom_p from=0.5n to=7n
+meas tran qf_n min headroom_n from=0.5n to=7n
+let qf_vce_min_v = (qf_p+qf_n-abs(qf_p-qf_n))/2
+print qf_vce_min_v
 .include vce_max.inc
 .endc
 .end

@@ -12,26 +12,47 @@ XMNE ENB EN GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMOFF IREF ENB GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ takes all of IREF at under 0.1 V
 
 * MODE
-* The fast-mode half of each switched tail takes VGN through a pass device, or is grounded.
+* The fast-mode halves of the switched tails get a gate line of their own, fed by a mirrored
+* copy of IREF. Sharing VGN through a pass device dumped the 3.4 pF of the fast line onto VGN at
+* each switch to fast mode and dipped every tail by a quarter.
 XMPM MODEB MODE VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNM MODEB MODE GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPASS VGN MODEB VGF GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMFS PFS VGN FSS GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 100 uA copy of IREF
+XMFSW FSS MODEB GND GND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u       $ under 5 mV at 100 uA
+XMPFD PFS PFS VCC VCC sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u          $ long, for the mirror's V_DS difference
+XMPF VGF PFS VCC VCC sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMFD VGF VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ the same two units as the reference
 XMPD VGF MODE GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CASCODE BASES
-* VCB follows the load drop: a mirrored copy of I_0*R_L plus a fixed 0.36 V. The input and hold
-* cascodes then keep their V_CE through every partial-current state of a wake-up, and with EN low
-* the divider alone leaves VCB about 0.5 V below VCC.
-XRCB1 VCC VCB GND rppd w=2u l=10.34u         $ 1.375 kohm, 2.5*R_L
-XMCB VCB VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 0.4 mA at its V_DS of 2.4 V, drops 0.55 V = I_0*R_L
-XRCB2 VCB GND GND rppd w=1u l=34.9u          $ 9.1 kohm, 0.26 mA in R_CB1 gives the 0.36 V
+* VCB follows the load drop: a mirrored copy of I_0*R_L plus a fixed 0.3 V. The input and hold
+* cascodes then keep their V_CE through every partial-current state of a wake-up.
+XMPCB VCBT ENB VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ about 60 ohm on
+XRCB1 VCBT VCB GND rppd w=2u l=10u           $ 1.33 kohm, with the switch 2.5*R_L
+XMCB VCB VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 0.3 mA at its V_DS of 2.4 V, with the switch drops 0.55 V = I_0*R_L
+XRCB2 VCB VCBD GND rppd w=1u l=43.1u         $ 11.2 kohm, 0.22 mA in R_CB1 gives the 0.3 V
+XMNCB VCBD EN GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCB VCB GND cap_cmim w=20u l=20u
-* Always-on divider for the switch cascodes, stiff for 12 uA of base current.
-XRCT1 VCC VCT GND rppd w=1u l=15.2u          $ 4 kohm
-XRCT2 VCT GND GND rppd w=1u l=30.7u          $ 8 kohm, VCT = 0.67*VCC
+
+* Switch cascode base, stiff for 12 uA of base current while enabled.
+XMPCT VCTT ENB VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XRCT1 VCTT VCT GND rppd w=1u l=14.9u         $ 3.93 kohm, 4 kohm with the switch
+XRCT2 VCT VCTD GND rppd w=1u l=30.7u         $ 8 kohm, VCT = 0.67*VCC
+XMNCT VCTD EN GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCT VCT GND cap_cmim w=20u l=20u
-XQBIAS VCC VCC VBC GND npn13G2               $ VBC one V_BE below VCC
-XRBC VBC GND GND rppd w=1u l=96.4u           $ 25 kohm, 100 uA
+
+* Buffer cascode base, one V_BE below VCC.
+XQBIAS VCC VCC VBC GND npn13G2
+XMBC VBC VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 100 uA
 XCBC VBC GND cap_cmim w=20u l=20u
+
+* POWER-DOWN HOLD
+* Weak always-on dividers keep every cascode base near its operating level with EN low, when
+* no base current flows, so no V_CE rises toward VCC.
+XRWCB1 VCC VCB GND rppd w=1u l=89u           $ 23 kohm, VCB = 0.77*VCC
+XRWCB2 VCB GND GND rppd w=1u l=297.7u        $ 77 kohm
+XRWCT1 VCC VCT GND rppd w=1u l=154.5u        $ 40 kohm, VCT = 0.67*VCC
+XRWCT2 VCT GND GND rppd w=1u l=309.3u        $ 80 kohm
+XRWBC VBC GND GND rppd w=1u l=967u           $ 250 kohm, 10 uA
 
 .ends bias

@@ -25,14 +25,14 @@ XQFC1N VCC VCC RN GND npn13G2
 XQFC2N VCC VCC RN GND npn13G2
 
 * HOLD CAPACITORS
-XCH1P HP GND cap_cmim w=8.6u l=8.6u          $ 4 units of 112 fF: C_H 450 fF, raw C_je/C_H near -40 dB
-XCH2P HP GND cap_cmim w=8.6u l=8.6u
-XCH3P HP GND cap_cmim w=8.6u l=8.6u
-XCH4P HP GND cap_cmim w=8.6u l=8.6u
-XCH1N HN GND cap_cmim w=8.6u l=8.6u
-XCH2N HN GND cap_cmim w=8.6u l=8.6u
-XCH3N HN GND cap_cmim w=8.6u l=8.6u
-XCH4N HN GND cap_cmim w=8.6u l=8.6u
+XCH1P HP GND cap_cmim w=9.5u l=9.5u          $ 4 units of 137 fF: C_H 550 fF, raw C_je/C_H near -42 dB, follower pole still past 10 GHz
+XCH2P HP GND cap_cmim w=9.5u l=9.5u
+XCH3P HP GND cap_cmim w=9.5u l=9.5u
+XCH4P HP GND cap_cmim w=9.5u l=9.5u
+XCH1N HN GND cap_cmim w=9.5u l=9.5u
+XCH2N HN GND cap_cmim w=9.5u l=9.5u
+XCH3N HN GND cap_cmim w=9.5u l=9.5u
+XCH4N HN GND cap_cmim w=9.5u l=9.5u
 
 * TRACK CASCODES
 XQCT1P HP VCT STP GND npn13G2                $ two cells for I_S = 2 mA

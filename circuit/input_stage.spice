@@ -30,8 +30,8 @@ XQ2RN BRP VCB C1RN GND npn13G2
 XRLRP VRC BRP GND rppd w=2u l=4u
 XRLRN VRC BRN GND rppd w=2u l=4u
 
-* The common resistor carries 2*I_0 and drops I_H*R_L, so B' sits at B's hold level in both phases.
-XRC VCC VRC GND rppd w=4u l=4.35u            $ 300 ohm, 2 mA * 300 ohm = 1.1 mA * 550 ohm
+* The common resistor carries 2*I_0 and drops (I_H + 50 uA)*R_L, so B' sits at B's hold level in both phases.
+XRC VCC VRC GND rppd w=4u l=4.59u            $ 316 ohm, 2 mA * 316 ohm = (I_H + keep-alive) * R_L
 
 * WIRE LOADS
 XCWBP BP GND cparasitic c=5f

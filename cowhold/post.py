@@ -46,9 +46,20 @@ def function(folder):
 
     # input phase from the source over the same span
     span = time >= edges[0]
-    reference = fit_sine(time[span], source[span], frequency, FULL_SCALE)
-    fit = fit_sine(edges - reference["delay_s"], held_values(time, output, edges), frequency, FULL_SCALE)
-    return {"fit_error_pct": fit["error_pct"], "gain": fit["gain"], "aperture_ps": fit["delay_s"] * 1e12}
+    lead = source_phase(time[span], source[span], frequency) / (2 * np.pi * frequency)
+    fit = fit_sine(edges + lead, held_values(time, output, edges), frequency, FULL_SCALE)
+    # The sampling instant lags the clock crossing, and aperture_ps is that lag.
+    return {"fit_error_pct": fit["error_pct"], "gain": fit["gain"], "aperture_ps": -fit["delay_s"] * 1e12}
+
+
+def source_phase(time, values, frequency):
+    """Phase of a sine record, taken as A*sin(2*pi*f*t + phase)."""
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack((np.sin(omega * time), np.cos(omega * time), np.ones_like(time)))
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    if np.hypot(sine, cosine) < 1e-6:
+        raise RecordError("the source record holds no tone")
+    return float(np.arctan2(cosine, sine))
 
 
 def sfdr(folder):

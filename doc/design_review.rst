@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was broken by independent reads before design work, and again after the
+architecture changed. Each finding below has its fix and the test or run that covers
+it. Findings DR1 to DR11 come from the first review of the plan. S1 to S3 come from a
+second review of the plan that was done by reading only. R1 to R5 come from a review of
+the changed architecture, which worked the cases by hand and by single-device ngspice runs.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A replica poled like the follower takes half of I_S in track, so the track gain is
+       zero. Poled the other way its junction bias in hold differs from the follower's and
+       caps the cancellation at 23.6 dB.
+     - high
+     - Replica base on B'∓, which sits at B∓'s hold level in both phases. B' now comes from
+       a replica input stage (see S2).
+     - track_ac ``replica_leak_pct`` (row replica_leak), function, feedthrough
+   * - DR2
+     - Input stage at gain 1 with a small I_0·R_D gives HD3 of -44 dBc at ff_cold.
+     - high
+     - I_0·R_D = 2.2 V with rsil, gain 2R_L/R_D about 0.5.
+     - sfdr_fast and sfdr_lp at ff_cold; the block run of the input stage's HD3 is not
+       built yet and is listed in signoff/pending
+   * - DR3
+     - The first SFDR contributors summed in phase to -50 dBc.
+     - high
+     - Contributors re-budgeted to sum to -54 dBc.
+     - sfdr_fast, sfdr_lp
+   * - DR4
+     - A fit of gain and offset alone fails a working circuit on its track delay.
+     - high
+     - The function bench fits gain, delay and offset. An inverted output or a delay past
+       100 ps gives 100 %FS.
+     - function_tt, function; tests of ``fit_sine`` on a delayed and an inverted sine
+   * - DR5
+     - 10 % area mismatch per npn13G2 instance leaves -48 dB feedthrough in the worst of
+       8 samples.
+     - high
+     - Raw C_je/C_H near -42 dB (C_H 550 fF), follower and replica as separate instances.
+     - feedthrough, 8 samples at every corner and both modes
+   * - DR6
+     - A long stopped hold droops until the follower conducts.
+     - high
+     - Stopped hold of 2 ns, tone and line fitted, hold margin printed.
+     - feedthrough, vce_feedthrough, row hold_margin
+   * - DR7
+     - A follower-only model against a whole-path transient, and vin fed unsplit into the
+       per-side kernels.
+     - high
+     - The model cascades input stage, follower and buffer, with vin the differential
+       per-tone amplitude.
+     - not built yet: the im3 bench and the model are listed in signoff/pending
+   * - DR8
+     - Q_F V_CE past 1.5 V at ss with the track-edge dip, and a narrow I_S·R_L window.
+     - high
+     - Follower collectors on a rail one V_BE below VCC (see S1). The hold step comes from
+       its own current I_H, so its window no longer depends on I_S.
+     - every vce row; row follower_headroom
+   * - DR9
+     - With EN low the cascode bases rise to VCC.
+     - high
+     - Always-on dividers hold every cascode base; VCB also follows the load drop (see R1).
+     - vce_enable, vce_droop
+   * - DR10
+     - The follower's own emitter resistance limits the pole for a large C_H.
+     - medium
+     - C_H between 380 and 550 fF; 550 fF chosen.
+     - track_bw
+   * - DR11
+     - kT/C and input-stage noise exceed a 0.4 mV noise target.
+     - medium
+     - Target restated as SNR ≥ 47 dB with C_H ≥ 380 fF.
+     - not built yet: the noise estimate from .noise comes with the model
+
+Second review (by reading)
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The follower's collector cascode has no headroom: with its base at VCC, Q_F keeps
+       only I_0·R_L less the swing, 0.17 V at ff_cold.
+     - high
+     - I_0·R_L raised to 0.55 V with rppd loads (TC +170 ppm/K). The follower collectors sit
+       on a rail one V_BE below VCC whose current is I_S in both phases, because in hold
+       I_S is dumped into the same rail.
+     - row follower_headroom (track_ac ``qf_vce_min_v`` ≥ 0.35 V at every corner)
+   * - S2
+     - R_X delays the replica drive, so the phase error at 1 GHz leaves -50 to -53 dB
+       before mismatch.
+     - high
+     - R_X and I_X removed. A replica input stage drives B' with the B node's own gain and
+       pole, its loads returned to VCC through one resistor that drops the hold step. B'
+       carries a dummy of the hold cascode.
+     - feedthrough, 8 samples at every corner and both modes
+   * - S3
+     - A signed IM3 error passes the agreement row however optimistic the model is, and
+       settle and droop could pass on one polarity.
+     - high
+     - im3_error_db is to be the absolute difference of the model and the transistors.
+       settle_mv and droop_mv are the largest magnitude over both step directions.
+     - settle, droop; the im3 bench is not built yet and carries the rule in
+       signoff/pending
+
+Review of the changed architecture
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Cascode bases set as fixed fractions of VCC pass 1.5 V V_CE while waking, when the
+       tails carry tens of microamps and B is still near VCC (1.57 to 1.95 V worked by hand).
+     - high
+     - VCB is a mirrored copy of I_0·R_L plus 0.3 V, so the input and hold cascodes keep
+       their V_CE through every partial-current state. The hold cascode's emitter has a
+       50 µA keep-alive.
+     - vce_enable at every corner
+   * - R2
+     - Q_CT and the I_S switch share 0.88 V at ss_hot, which leaves Q_CT near 0.32 V in the
+       track-edge dip.
+     - medium
+     - Not fixed yet. Both are two Nx=1 cells a side already. The stack is set by the
+       clock's common mode.
+     - sfdr_fast and settling at ss_hot; open in signoff/pending while unmet
+   * - R3
+     - The rail current steps by I_H at each clock edge, because I_H was dumped into it in
+       track.
+     - low
+     - I_H's track side has its own dump cascode and diode.
+     - function, sfdr
+   * - R4
+     - A replica collector at VCC would see 1.6 V.
+     - medium
+     - The replica collectors are on the rail.
+     - every vce row
+   * - R5
+     - MOS drain capacitance (about 5 fF per 50 µA unit) was left out of the pole budgets.
+     - low
+     - Counted in simulation. No row fails on it at typical.
+     - track_bw, settling

@@ -1,0 +1,89 @@
+# cowhold
+
+cowhold is a fully differential bipolar track-and-hold for the IF-sampling ADC of a
+microwave receiver, on IHP SG13G2 at 3.3 V. It samples at 2 GS/s in its fast mode and at
+500 MS/s in its low-power mode (MODE high), and EN powers it down. The signal path is an
+rsil-degenerated input pair, a switched-emitter-follower pair onto cap_cmim hold
+capacitors, and a cascoded emitter-follower output buffer that stays on during hold.
+Cross-coupled replica npn13G2 junctions cancel the hold-mode feedthrough of the
+followers' base-emitter junctions.
+
+```
+ INP ─50Ω─┐   ┌──────────────┐ B±  ┌──────────── core ─────────────────┐ H±  ┌────────────┐
+ INN ─50Ω─┴──►│ input_stage  ├────►│ followers Q_F± on rail R±         ├────►│ out_buffer ├──► OUTP/OUTN
+              │ main pair    │ B'± │ hold capacitors C_H± (cap_cmim)   │     │ cascoded EF│    200 fF each
+              │ replica pair ├────►│ replicas Q_R±: base B'∓, emit. H± │     └────────────┘
+              └──────────────┘     │ track, hold and dump cascodes     │
+                                   └──────────────▲────────────────────┘
+ CLKP/CLKN ─50Ω────────────────────► clock_switch (CML pairs for I_S and I_H, MOS tails)
+ IREF, MODE, EN ───────────────────► bias (mirrors, MODE halves, EN power-down, cascode bases)
+```
+
+## How it works
+
+In track (CLKP above CLKN) the follower current I_S flows from the hold node H through the
+track cascode, so each follower Q_F drives its hold capacitor from B. At the hold edge I_S
+is dumped into the follower rail and a separate current I_H pulls B down by I_H·R_L
+(0.6 V), which turns Q_F off. A replica input stage drives B'± with B's own gain and pole,
+0.6 V lower, so B'∓ sits at B∓'s hold level in both phases. Each replica Q_R± has the
+follower's size, its emitter on H± and its base on B'∓, so in hold it couples the opposite
+signal through an equal junction and the follower's feedthrough cancels. In track the
+replica sits more than 0.3 V below conduction.
+
+The follower collectors share a rail one V_BE below VCC, fed by diode-connected npn13G2
+whose current is I_S in both phases. That keeps every follower near 0.5 V of V_CE. Every
+current comes from IREF through MOS mirrors. MODE halves I_S and cuts the buffer current
+from 3 mA to 0.6 mA a side. EN low grounds the mirror gate line, and always-on dividers hold
+every cascode base so that no V_CE rises to VCC.
+
+| Block | File | Current a side, fast | Current a side, low power |
+|---|---|---|---|
+| input stage and replica stage | circuit/input_stage.spice | 2 × 1.0 mA | 2 × 1.0 mA |
+| sampling core | circuit/core.spice | carries I_S, I_H | carries I_S, I_H |
+| clock switch | circuit/clock_switch.spice | I_S 2.0, I_H 1.1, keep-alive 0.05 mA | I_S 1.0, I_H 1.1, keep-alive 0.05 mA |
+| output buffer | circuit/out_buffer.spice | 3.0 mA | 0.6 mA |
+| bias | circuit/bias.spice | 0.9 mA in all | 0.9 mA in all |
+
+circuit/cowhold.spice only wires the blocks. Its ports are
+`cowhold VCC GND INP INN CLKP CLKN OUTP OUTN IREF MODE EN`.
+
+| Port | Level |
+|---|---|
+| VCC | 3.135 to 3.465 V |
+| INP, INN | common mode 1.65 V, full scale 0.6 Vppd, 50 Ω source per side |
+| CLKP, CLKN | CML, common mode 1.4 V, 0.5 V peak-to-peak per side, 50 Ω source, track while CLKP > CLKN |
+| OUTP, OUTN | about 0.57 V/V gain, common mode about 0.96 V, 200 fF load each |
+| IREF | 100 µA into the pin |
+| MODE | 0 for 2 GS/s, VCC for 500 MS/s |
+| EN | VCC on, 0 off |
+
+## Results at typical
+
+RESULTS_TABLE
+
+## Setting up and running
+
+The sign-off tool `signoff` must be on the PATH, with ngspice and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only the tool's last line signs anything off: `SIGNOFF PASS` means every check
+passed, and `SIGNOFF OPEN` means that what failed is on the list signoff/pending.
+
+```
+python3 -m pip install -e '.[test]'
+make typical      # every bench at the typical corner, both modes
+make test         # the Python tests, then signoff run on signoff/cowhold.toml
+```
+
+`make corners` runs the whole sign-off with the corners and mismatch. `make layout`,
+`make im3-sweep` and `make datasheet` are not built yet and say so. CI runs `.ci/run`, which
+sets up a virtual environment and calls `make test`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuit/ | one block a file, hand-written SPICE subcircuits |
+| benches/ | plain ngspice decks, one a figure family; benches/vce_*.inc are written by tools/make_vce.py |
+| cowhold/ | Python: coherent FFT and SFDR (spectrum), sampling and sine fit (sampling), bench post-processing (post) |
+| signoff/ | the locked limits, the configuration, and the pending list |
+| doc/ | the design review table and the design failures met |
+| tests/ | pytest tests, with their inputs in tests/cases/ |
