@@ -17,22 +17,27 @@ XMOFF IREF ENB GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8
 * each switch to fast mode and dipped every tail by a quarter.
 XMPM MODEB MODE VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNM MODEB MODE GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFS PFS VGN FSS GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 100 uA copy of IREF
-XMFSW FSS MODEB GND GND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u       $ under 5 mV at 100 uA
+XMFS PFS GFS GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 100 uA copy of IREF
+XMFP VGN MODEB GFS GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ its 50 fF of gate barely loads VGN
+XMFG GFS MODE GND GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFU PFS MODEB VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ holds the off mirror at VCC
 XMPFD PFS PFS VCC VCC sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u          $ long, for the mirror's V_DS difference
-XMPF VGF PFS VCC VCC sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMPF VGF PFS VCC VCC sg13_hv_pmos w=17.5u l=2u as=5.95p ad=5.95p ps=35.68u pd=35.68u   $ 7/8 of its diode, because the copy above runs 14% high at 2 V of V_DS
 XMFD VGF VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ the same two units as the reference
 XMPD VGF MODE GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CASCODE BASES
-* VCB follows the load drop: a mirrored copy of I_0*R_L plus a fixed 0.3 V. The input and hold
+* VCB follows the load drop: a mirrored copy of I_0*R_L plus a fixed 0.24 V. The input and hold
 * cascodes then keep their V_CE through every partial-current state of a wake-up.
 XMPCB VCBT ENB VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ about 60 ohm on
 XRCB1 VCBT VCB GND rppd w=2u l=10u           $ 1.33 kohm, with the switch 2.5*R_L
 XMCB VCB VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 0.3 mA at its V_DS of 2.4 V, with the switch drops 0.55 V = I_0*R_L
-XRCB2 VCB VCBD GND rppd w=1u l=43.1u         $ 11.2 kohm, 0.22 mA in R_CB1 gives the 0.3 V
+XRCB2 VCB VCBD GND rppd w=1u l=55.8u         $ 14.5 kohm, 0.17 mA in R_CB1 gives the 0.24 V
 XMNCB VCBD EN GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCB VCB GND cap_cmim w=20u l=20u
+* While the tails wake, VCB would sit near VCC - 0.24 V and put 1.58 V across the input pair
+* (ff, bottom of the input swing). This follower caps VCB near 0.82*VCC until the mirror takes over.
+XMCL GND VGCL VCB VCC sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=134u pd=134u       $ wide, to take 0.3 mA at little overdrive
 
 * Switch cascode base, stiff for 12 uA of base current while enabled.
 XMPCT VCTT ENB VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -50,7 +55,8 @@ XCBC VBC GND cap_cmim w=20u l=20u
 * Weak always-on dividers keep every cascode base near its operating level with EN low, when
 * no base current flows, so no V_CE rises toward VCC.
 XRWCB1 VCC VCB GND rppd w=1u l=89u           $ 23 kohm, VCB = 0.77*VCC
-XRWCB2 VCB GND GND rppd w=1u l=297.7u        $ 77 kohm
+XRWCB2 VCB VGCL GND rppd w=1u l=92.6u        $ 24 kohm
+XRWCB3 VGCL GND GND rppd w=1u l=204.8u       $ 53 kohm, VGCL = 0.53*VCC sets the clamp
 XRWCT1 VCC VCT GND rppd w=1u l=154.5u        $ 40 kohm, VCT = 0.67*VCC
 XRWCT2 VCT GND GND rppd w=1u l=309.3u        $ 80 kohm
 XRWBC VBC GND GND rppd w=1u l=967u           $ 250 kohm, 10 uA

@@ -29,9 +29,12 @@ XQH2N SXN CLKP EHN GND npn13G2
 XMHN EHN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=22 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * KEEP-ALIVE
-* A standing 50 uA holds the hold cascode's emitter at one V_BE below its base in track. Left
-* floating, it rises until the switch below sees 1.5 V at each clock crossing.
+* A standing 50 uA holds the hold and dump cascodes' emitters at one V_BE below their bases
+* while their switch is off. Left floating, they rise until the switch below sees 1.5 V at each
+* clock crossing, and the operating point has no DC path to solve them.
 XMKP SHP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMKN SHN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMKDP SDP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMKDN SDN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 .ends clock_switch

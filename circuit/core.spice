@@ -19,10 +19,13 @@ XQR2N RN BRP HN GND npn13G2
 
 * RAIL CASCODES
 * The rail carries I_S in both phases, so it stays one V_BE below VCC.
-XQFC1P VCC VCC RP GND npn13G2
-XQFC2P VCC VCC RP GND npn13G2
-XQFC1N VCC VCC RN GND npn13G2
-XQFC2N VCC VCC RN GND npn13G2
+* Self-heating is off in these four: the kit's thermal model gave NaN in the operating point
+* of this diode-connected cell at ff in a mismatch sample. The rail current is constant, so
+* the heating it leaves out is a static shift of about 20 mV.
+XQFC1P VCC VCC RP GND npn13G2 selft=0
+XQFC2P VCC VCC RP GND npn13G2 selft=0
+XQFC1N VCC VCC RN GND npn13G2 selft=0
+XQFC2N VCC VCC RN GND npn13G2 selft=0
 
 * HOLD CAPACITORS
 XCH1P HP GND cap_cmim w=9.5u l=9.5u          $ 4 units of 137 fF: C_H 550 fF, raw C_je/C_H near -42 dB, follower pole still past 10 GHz

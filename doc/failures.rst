@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut at the typical corner, with its
-cause and its fix.
+Each entry is a failure met while building the first cut, with its cause and its fix. The
+runs named are `signoff sim` of one bench, or the one whole `signoff run` of the first cut,
+all on the schematic.
 
 Hold cascode V_CE at the track edge
 -----------------------------------
@@ -51,3 +52,49 @@ SFDR floor of the deck
 The sfdr deck on an ideal sampler gave 63 dBc in fast mode, under the 75 dBc floor. The ideal
 sampler was ngspice's hard switch, whose hold instant snaps to a time step. It is now a
 conductance that follows the clock smoothly, as a transistor's does.
+
+Gate-line charge sharing at a mode change
+-----------------------------------------
+
+The enable bench at tt printed vce_max_v = 1.48 V on the input cascode, 1 ns after MODE
+returned to fast. The fast-mode tails took their gate line from VGN through a pass device, so
+the 3.4 pF of the discharged fast line was dumped onto VGN and every tail dipped by about a
+quarter. The fast line now has its own diode, fed by a PMOS mirror copy of IREF that MODE
+switches off.
+
+Power-down current
+------------------
+
+The first enable run at tt printed pd_ua = 481 µA, then 641 µA once VCB had its own path. The
+always-on cascode dividers were stiff enough for the base currents of normal operation. With EN
+low no base current flows, so the always-on dividers are now weak (about 70 µA in all at tt),
+and the stiff paths are switched by EN.
+
+Operating point NaN in the rail diodes
+--------------------------------------
+
+The whole sign-off run of the first cut lost 3 of 80 feedthrough runs at ff in low-power mode
+(sample 1 among them) to a failed operating point. Every node voltage went to NaN, after the
+model's warning that its temperature function received NaN. Turning self-heating off block by
+block, and then device by device, showed that only the four diode-connected rail cells Q_FC
+caused it. They carry a constant current, so their self-heating is now off, with the reason
+beside them. Starting guesses that follow VDD did not help by themselves.
+
+Input cascode V_CE on a full-scale step at ff_cold
+--------------------------------------------------
+
+The same run printed vce_max_v = 1.51 V (fast) and 1.54 V (low power) in the settle bench at
+ff_cold, on the input cascode. Its V_CE at the top of the track swing is the VCB offset plus a
+cold V_BE, the swing, and about 0.14 V of step overshoot. The overshoot comes from the tails'
+drain capacitance, which bypasses R_D above about 1.2 GHz. The VCB offset was lowered from
+0.32 V to 0.26 V.
+
+Input pair V_CE while waking
+----------------------------
+
+The same run printed vce_max_v = 1.53 V at ff and 1.51 V at ff_cold in the enable bench, on
+the input pair, 14 ns after EN rose. While the tails carry a few microamps, VCB sits near
+VCC - 0.24 V, and the input pair's V_CE is close to VCB less the input. A DC sweep of IREF with
+EN high reproduced it (1.58 V at ff). A wide PMOS follower from VCB, with its gate at
+0.53·VCC, now caps VCB near 2.9 V at ff until the mirror takes over. The same sweep then gives
+1.39 V at ff and 1.46 V at ff_cold.

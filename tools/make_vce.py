@@ -44,7 +44,8 @@ def pairs(blocks):
     return list(dict.fromkeys(found))
 
 
-def main():
+def render():
+    """Texts of benches/vce_save.inc and benches/vce_max.inc."""
     found = pairs(subcircuits(ROOT / "circuit"))
     if not found:
         sys.exit("no npn13G2 found under circuit/")
@@ -57,8 +58,13 @@ def main():
         largest += [f"* {number}: {collector} {emitter}", f"let vce_probe = vecmax({probe})",
                     "if vce_probe gt vce_max_v", "let vce_max_v = vce_probe", f"let vce_pair = {number}", "end"]
     largest.append("print vce_max_v vce_pair")
-    (ROOT / "benches" / "vce_save.inc").write_text("\n".join(save) + "\n")
-    (ROOT / "benches" / "vce_max.inc").write_text("\n".join(largest) + "\n")
+    return "\n".join(save) + "\n", "\n".join(largest) + "\n"
+
+
+def main():
+    save, largest = render()
+    (ROOT / "benches" / "vce_save.inc").write_text(save)
+    (ROOT / "benches" / "vce_max.inc").write_text(largest)
 
 
 if __name__ == "__main__":
