@@ -2,30 +2,34 @@
 
 .subckt clock_switch VCC GND CLKP CLKN STP STN SHP SHN SDP SDN SXP SXN VGN VGF
 
+* Self-heating is off in every switch cell. Their temperature follows the average power, since
+* the thermal time constant (about 5 ns) is ten clock periods, and with it on, the enable bench
+* stalled at ff while the tails woke.
+
 * FOLLOWER CURRENT I_S, PLUS SIDE
 * Track while CLKP is high: I_S pulls H+ through the track cascode. In hold it goes to the rail.
-XQS1P STP CLKP ESP GND npn13G2               $ two cells a side for 2 mA
-XQS2P STP CLKP ESP GND npn13G2
-XQS3P SDP CLKN ESP GND npn13G2
-XQS4P SDP CLKN ESP GND npn13G2
+XQS1P STP CLKP ESP GND npn13G2 selft=0       $ two cells a side for 2 mA
+XQS2P STP CLKP ESP GND npn13G2 selft=0
+XQS3P SDP CLKN ESP GND npn13G2 selft=0
+XQS4P SDP CLKN ESP GND npn13G2 selft=0
 XMSP ESP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=20 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 1 mA in both modes
 XMSFP ESP VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=20 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 1 mA more in fast mode
 
 * FOLLOWER CURRENT I_S, MINUS SIDE
-XQS1N STN CLKP ESN GND npn13G2
-XQS2N STN CLKP ESN GND npn13G2
-XQS3N SDN CLKN ESN GND npn13G2
-XQS4N SDN CLKN ESN GND npn13G2
+XQS1N STN CLKP ESN GND npn13G2 selft=0
+XQS2N STN CLKP ESN GND npn13G2 selft=0
+XQS3N SDN CLKN ESN GND npn13G2 selft=0
+XQS4N SDN CLKN ESN GND npn13G2 selft=0
 XMSN ESN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=20 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMSFN ESN VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=20 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * HOLD CURRENT I_H
 * In hold I_H pulls B down through the hold cascode. In track it goes to its own dump.
-XQH1P SHP CLKN EHP GND npn13G2
-XQH2P SXP CLKP EHP GND npn13G2
+XQH1P SHP CLKN EHP GND npn13G2 selft=0
+XQH2P SXP CLKP EHP GND npn13G2 selft=0
 XMHP EHP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=22 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 1.1 mA, I_H*R_L = 0.6 V
-XQH1N SHN CLKN EHN GND npn13G2
-XQH2N SXN CLKP EHN GND npn13G2
+XQH1N SHN CLKN EHN GND npn13G2 selft=0
+XQH2N SXN CLKP EHN GND npn13G2 selft=0
 XMHN EHN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=22 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * KEEP-ALIVE

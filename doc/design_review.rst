@@ -137,9 +137,10 @@ Review of the changed architecture
      - Cascode bases set as fixed fractions of VCC pass 1.5 V V_CE while waking, when the
        tails carry tens of microamps and B is still near VCC (1.57 to 1.95 V worked by hand).
      - high
-     - VCB is a mirrored copy of I_0·R_L plus 0.3 V, so the input and hold cascodes keep
-       their V_CE through every partial-current state. The hold cascode's emitter has a
-       50 µA keep-alive.
+     - VCB is a mirrored copy of I_0·R_L plus 0.26 V, so the input and hold cascodes keep
+       their V_CE through partial-current states. A PMOS follower caps VCB near 0.82·VCC
+       while the tails wake, for the input pair's sake. The hold and dump cascodes'
+       emitters have a 50 µA keep-alive. Weak always-on dividers hold the bases with EN low.
      - vce_enable at every corner
    * - R2
      - Q_CT and the I_S switch share 0.88 V at ss_hot, which leaves Q_CT near 0.32 V in the
@@ -152,7 +153,8 @@ Review of the changed architecture
      - The rail current steps by I_H at each clock edge, because I_H was dumped into it in
        track.
      - low
-     - I_H's track side has its own dump cascode and diode.
+     - I_H's track side has its own dump cascode and diode. The rail now carries I_S and the
+       dump keep-alive in both phases.
      - function, sfdr
    * - R4
      - A replica collector at VCC would see 1.6 V.

@@ -80,6 +80,14 @@ block, and then device by device, showed that only the four diode-connected rail
 caused it. They carry a constant current, so their self-heating is now off, with the reason
 beside them. Starting guesses that follow VDD did not help by themselves.
 
+Two other samples at ff in low-power mode (2 and 5) still failed after that, and no single
+block with self-heating off cured them. Their common cause was nodes with no DC path in
+low-power mode: the source of the switched-off fast-line mirror, the PMOS diode above it, and
+the I_S dump node in track. The fast-line mirror is now switched at its gate, with a pull-up on
+its PMOS diode, and the dump nodes have the same 50 µA keep-alive as the hold cascode's
+emitter. All 16 feedthrough runs at ff then converged (`signoff sim` of feedthrough at ff),
+and the I_S switch's largest V_CE fell from 1.35 V to 1.26 V there.
+
 Input cascode V_CE on a full-scale step at ff_cold
 --------------------------------------------------
 

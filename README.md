@@ -31,18 +31,21 @@ signal through an equal junction and the follower's feedthrough cancels. In trac
 replica sits more than 0.3 V below conduction.
 
 The follower collectors share a rail one V_BE below VCC, fed by diode-connected npn13G2
-whose current is I_S in both phases. That keeps every follower near 0.5 V of V_CE. Every
-current comes from IREF through MOS mirrors. MODE halves I_S and cuts the buffer current
-from 3 mA to 0.6 mA a side. EN low grounds the mirror gate line, and always-on dividers hold
-every cascode base so that no V_CE rises to VCC.
+whose current is I_S in both phases. That keeps every follower near 0.5 V of V_CE. The
+emitters of the hold and dump cascodes carry a 50 µA keep-alive, so that no node between an
+off switch and an off cascode floats. Every current comes from IREF through MOS mirrors.
+MODE halves I_S and cuts the buffer current from 3 mA to 0.6 mA a side, through a gate line
+of its own. The input and hold cascodes' base VCB follows the load drop I_0·R_L, so their
+V_CE holds through a wake-up. EN low grounds the mirror gate line, and weak always-on
+dividers hold every cascode base so that no V_CE rises to VCC.
 
 | Block | File | Current a side, fast | Current a side, low power |
 |---|---|---|---|
 | input stage and replica stage | circuit/input_stage.spice | 2 × 1.0 mA | 2 × 1.0 mA |
 | sampling core | circuit/core.spice | carries I_S, I_H | carries I_S, I_H |
-| clock switch | circuit/clock_switch.spice | I_S 2.0, I_H 1.1, keep-alive 0.05 mA | I_S 1.0, I_H 1.1, keep-alive 0.05 mA |
+| clock switch | circuit/clock_switch.spice | I_S 2.0, I_H 1.1, keep-alives 0.1 mA | I_S 1.0, I_H 1.1, keep-alives 0.1 mA |
 | output buffer | circuit/out_buffer.spice | 3.0 mA | 0.6 mA |
-| bias | circuit/bias.spice | 0.9 mA in all | 0.9 mA in all |
+| bias | circuit/bias.spice | 1.0 mA in all | 0.9 mA in all |
 
 circuit/cowhold.spice only wires the blocks. Its ports are
 `cowhold VCC GND INP INN CLKP CLKN OUTP OUTN IREF MODE EN`.
