@@ -31,7 +31,9 @@ save v(clkp) v(clkn)
 run
 let vout = v(outp)-v(outn)
 let vclk = v(clkp)-v(clkn)
-wrdata feedthrough.txt vout vclk
+let vbase = v(xdut.bp)-v(xdut.bn)
+let vreplica = v(xdut.brp)-v(xdut.brn)
+wrdata feedthrough.txt vout vclk vbase vreplica
 
 * hold margin: how far each follower's V_BE stays below its track value
 let vbe_p = v(xdut.bp)-v(xdut.hp)

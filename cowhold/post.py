@@ -71,8 +71,9 @@ def sfdr(folder):
 
 
 def feedthrough(folder):
-    data = read_wrdata(folder / "feedthrough.txt", 4)
+    data = read_wrdata(folder / "feedthrough.txt", 8)
     time, output, clock = data[:, 0], data[:, 1], data[:, 3]
+    base, replica_base = data[:, 5], data[:, 7]
     edge = hold_edges(time, clock)[-1]
     frequency = 1e9
     track = (time > edge - 3e-9) & (time < edge - 0.1e-9)
@@ -81,7 +82,23 @@ def feedthrough(folder):
         raise RecordError("the feedthrough record is too short on either side of the hold edge")
     track_gain = tone_amplitude(time[track], output[track], frequency, line=False)
     held_tone = tone_amplitude(time[hold], output[hold], frequency, line=True)
-    return {"ft_db": 20 * np.log10(held_tone / track_gain), "track_tone_v": track_gain}
+
+    # B' against B in hold, in gain and phase together
+    drive = tone_phasor(time[hold], replica_base[hold], frequency) / tone_phasor(time[hold], base[hold], frequency)
+    return {"ft_db": 20 * np.log10(held_tone / track_gain), "track_tone_v": track_gain,
+            "bprime_match_pct": 100 * abs(drive - 1)}
+
+
+def tone_phasor(time, values, frequency):
+    """Complex amplitude of one tone, fitted with an offset and a line."""
+    phase = 2 * np.pi * frequency * time
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(time), time - time.mean()])
+    solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    if not np.all(np.isfinite(solution)):
+        raise RecordError("the tone fit did not converge")
+    if np.hypot(solution[0], solution[1]) == 0:
+        raise RecordError("the record holds no tone")
+    return complex(solution[0], solution[1])
 
 
 def tone_amplitude(time, values, frequency, line):

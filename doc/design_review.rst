@@ -111,7 +111,8 @@ Second review (by reading)
      - R_X and I_X removed. A replica input stage drives B' with the B node's own gain and
        pole, its loads returned to VCC through one resistor that drops the hold step. B'
        carries a dummy of the hold cascode.
-     - feedthrough, 8 samples at every corner and both modes
+     - feedthrough, 8 samples at every corner and both modes; row replica_drive (B' against
+       B in a stopped hold at 1 GHz, at most 2 %)
    * - S3
      - A signed IM3 error passes the agreement row however optimistic the model is, and
        settle and droop could pass on one polarity.

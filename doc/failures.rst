@@ -106,3 +106,22 @@ VCC - 0.24 V, and the input pair's V_CE is close to VCB less the input. A DC swe
 EN high reproduced it (1.58 V at ff). A wide PMOS follower from VCB, with its gate at
 0.53·VCC, now caps VCB near 2.9 V at ff until the mirror takes over. The same sweep then gives
 1.39 V at ff and 1.46 V at ff_cold.
+
+Enable bench stall at ff
+------------------------
+
+The second whole sign-off run lost the enable bench at ff to 'Timestep too small' at 51.03 ns,
+31 ns after EN rose, each time on another npn13G2. Looser tolerances, a smaller time step and
+a smaller gmin all failed at the same instant. With self-heating off in the core or in the
+clock switch alone, the run finished. Self-heating is now off in the twelve switch cells, whose
+temperature follows the average power anyway because their thermal time constant (about 5 ns)
+is ten clock periods.
+
+SFDR deck floor in low-power mode
+---------------------------------
+
+To shorten the low-power sfdr run, its largest time step was raised from 1 ps to 4 ps. The
+second whole run then gave a floor of 78.4 dBc on the ideal sampler in low-power mode,
+within 6 dB of the transistors' own figure. By hand on the floor deck, 3 ps gives 87 dBc,
+2 ps gives 101 dBc and 1 ps gives 122 dBc. The step is now 2 ps, which leaves the floor at
+least 18 dB under every low-power figure of that run.

@@ -58,3 +58,12 @@ def test_last_edges_counts():
     with pytest.raises(RecordError):
         post.last_edges(time, clock(time), 20)
     assert len(post.last_edges(time, clock(time), 8)) == 8
+
+
+def test_tone_phasor_ratio_catches_a_phase_slip():
+    time = np.linspace(0, 2e-9, 4001)
+    base = 0.1 * np.sin(2 * np.pi * 1e9 * time + 0.5) + 2.1
+    slipped = 0.1 * np.sin(2 * np.pi * 1e9 * time + 0.52) + 1.5 - 1e6 * time
+    ratio = post.tone_phasor(time, slipped, 1e9) / post.tone_phasor(time, base, 1e9)
+    assert 100 * abs(ratio - 1) == pytest.approx(2.0, abs=0.01)
+    assert post.tone_phasor(time, base, 1e9) == pytest.approx(0.1 * np.exp(0.5j), abs=1e-9)

@@ -62,7 +62,34 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 
 ## Results at typical
 
-RESULTS_TABLE
+All figures come from the schematic netlists in ngspice, with the kit's models, junction areas
+and estimated wire loads. Nothing is drawn or extracted yet. The tt column is the typical corner
+(3.3 V, 27 C) of the whole `signoff run` of signoff/cowhold.toml made on 2026-12-20 for this
+version. The worst-corner column comes from the same run. The hold-margin and replica-drive rows
+come from `signoff sim` of the feedthrough bench at tt and ss_hot, because the bench changed after
+that run.
+
+| Row | Limit | tt, fast | tt, low power | Worst corner |
+|---|---|---|---|---|
+| Function, fit error | ≤ 1 %FS | 0.024 %FS | 0.033 %FS | 0.047 %FS (ss_hot, low power) |
+| Track bandwidth | ≥ 3 GHz | 24.1 GHz | | 19.2 GHz (ss_hot) |
+| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 73.3 dBc | 78.3 dBc | 68.4 dBc fast, 72.8 dBc low power (ss_hot) |
+| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | -57.7 dB | -57.6 dB | -57.1 dB (ss_hot, low power, sample 4) |
+| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.030 mV | 0.079 mV | 0.116 mV (ss_hot, low power) |
+| Power | ≤ 125 mW, ≤ 36 mW | 59.0 mW | 34.9 mW | typical only |
+| Largest npn13G2 V_CE, every bench | ≤ 1.5 V | 1.42 V (enable) | 1.38 V (settle) | 1.480 V (settle, ff_cold, low power) |
+| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.15 mV | | 0.21 mV (ss) |
+| Replica leakage in track | ≤ 0.1 % | 0.013 % | | 0.016 % (ss) |
+| Follower V_CE in track | ≥ 0.35 V | 0.48 V | | 0.40 V (ff_cold) |
+| Hold margin of the followers | ≥ 0.3 V | 0.47 V | 0.47 V | 0.51 V at ss_hot; ff_cold gave 0.40 V in the previous whole run |
+| B' against B in hold at 1 GHz | ≤ 2 % | 0.054 % | 0.053 % | 0.14 % (ss_hot, of tt and ss_hot) |
+| SFDR floor of the deck on an ideal sampler | ≥ 75 dBc | 98.2 dBc | 100.8 dBc | tt only |
+| Supply current with EN low | ≤ 100 µA | 71.9 µA | | 89.0 µA (ff) |
+| Wake time | ≤ 200 ns | 51.3 ns | | 58.8 ns (ss) |
+
+The model's IM3 agreement and the im3 bench are not built yet, and neither is the drawn core, so
+the track bandwidth is the schematic's. The noise estimate from .noise comes with the model.
+signoff/pending lists these and every other open item.
 
 ## Setting up and running
 
