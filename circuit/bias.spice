@@ -29,9 +29,9 @@ XMPD VGF MODE GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.
 * CASCODE BASES
 * VCB follows the load drop: a mirrored copy of I_0*R_L plus a fixed 0.24 V. The input and hold
 * cascodes then keep their V_CE through every partial-current state of a wake-up.
-XMPCB VCBT ENB VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ about 60 ohm on
+XMPCB VCBT ENB VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ on while EN is high
 XRCB1 VCBT VCB GND rppd w=2u l=10u           $ 1.33 kohm, with the switch 2.5*R_L
-XMCB VCB VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 0.3 mA at its V_DS of 2.4 V, with the switch drops 0.55 V = I_0*R_L
+XMCB VCB VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ about 0.3 mA at its V_DS of 2.4 V, so its drop tracks I_0*R_L
 XRCB2 VCB VCBD GND rppd w=1u l=55.8u         $ 14.5 kohm, 0.17 mA in R_CB1 gives the 0.24 V
 XMNCB VCBD EN GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCB VCB GND cap_cmim w=20u l=20u
