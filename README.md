@@ -64,10 +64,8 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 
 All figures come from the schematic netlists in ngspice, with the kit's models, junction areas
 and estimated wire loads. Nothing is drawn or extracted yet. The tt column is the typical corner
-(3.3 V, 27 C) of the whole `signoff run` of signoff/cowhold.toml made on 2026-12-20 for this
-version. The worst-corner column comes from the same run. The hold-margin and replica-drive rows
-come from `signoff sim` of the feedthrough bench at tt and ss_hot, because the bench changed after
-that run.
+(3.3 V, 27 C) of the whole `signoff run` of signoff/cowhold.toml that `.ci/run` made on a clean
+clone of this version on 2026-12-20. The worst-corner column comes from the same run.
 
 | Row | Limit | tt, fast | tt, low power | Worst corner |
 |---|---|---|---|---|
@@ -81,8 +79,8 @@ that run.
 | Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.15 mV | | 0.21 mV (ss) |
 | Replica leakage in track | ≤ 0.1 % | 0.013 % | | 0.016 % (ss) |
 | Follower V_CE in track | ≥ 0.35 V | 0.48 V | | 0.40 V (ff_cold) |
-| Hold margin of the followers | ≥ 0.3 V | 0.47 V | 0.47 V | 0.51 V at ss_hot; ff_cold gave 0.40 V in the previous whole run |
-| B' against B in hold at 1 GHz | ≤ 2 % | 0.054 % | 0.053 % | 0.14 % (ss_hot, of tt and ss_hot) |
+| Hold margin of the followers | ≥ 0.3 V | 0.47 V | 0.47 V | 0.40 V (ff_cold, low power) |
+| B' against B in hold at 1 GHz | ≤ 2 % | 0.054 % | 0.053 % | 0.14 % (ss_hot) |
 | SFDR floor of the deck on an ideal sampler | ≥ 75 dBc | 98.2 dBc | 100.8 dBc | tt only |
 | Supply current with EN low | ≤ 100 µA | 71.9 µA | | 89.0 µA (ff) |
 | Wake time | ≤ 200 ns | 51.3 ns | | 58.8 ns (ss) |
