@@ -138,7 +138,7 @@ Review of the changed architecture
      - Cascode bases set as fixed fractions of VCC pass 1.5 V V_CE while waking, when the
        tails carry tens of microamps and B is still near VCC (1.57 to 1.95 V worked by hand).
      - high
-     - VCB is a mirrored copy of I_0·R_L plus 0.26 V, so the input and hold cascodes keep
+     - VCB is a mirrored copy of I_0·R_L plus about 0.25 V, so the input and hold cascodes keep
        their V_CE through partial-current states. A PMOS follower caps VCB near 0.82·VCC
        while the tails wake, for the input pair's sake. The hold and dump cascodes'
        emitters have a 50 µA keep-alive. Weak always-on dividers hold the bases with EN low.
@@ -147,9 +147,10 @@ Review of the changed architecture
      - Q_CT and the I_S switch share 0.88 V at ss_hot, which leaves Q_CT near 0.32 V in the
        track-edge dip.
      - medium
-     - Not fixed yet. Both are two Nx=1 cells a side already. The stack is set by the
-       clock's common mode.
-     - sfdr_fast and settling at ss_hot; open in signoff/pending while unmet
+     - Not fixed. Both are two Nx=1 cells a side already. The stack is set by the clock's
+       common mode.
+     - sfdr_fast and settling at ss_hot, both met in the clean-clone CI run (68.4 dBc,
+       0.116 mV, schematic); Q_CT's own V_CE is not printed by any bench
    * - R3
      - The rail current steps by I_H at each clock edge, because I_H was dumped into it in
        track.

@@ -94,8 +94,10 @@ Input cascode V_CE on a full-scale step at ff_cold
 The same run printed vce_max_v = 1.51 V (fast) and 1.54 V (low power) in the settle bench at
 ff_cold, on the input cascode. Its V_CE at the top of the track swing is the VCB offset plus a
 cold V_BE, the swing, and about 0.14 V of step overshoot. The overshoot comes from the tails'
-drain capacitance, which bypasses R_D above about 1.2 GHz. The VCB offset was lowered from
-0.32 V to 0.26 V.
+drain capacitance, which bypasses R_D above about 1.2 GHz (estimated by hand, not simulated
+alone). The VCB offset was lowered from 0.32 V to 0.24 V by design (0.26 V at tt in a
+hand-run operating point). The clean-clone CI run then gave 1.480 V there, 20 mV inside the
+limit.
 
 Input pair V_CE while waking
 ----------------------------
@@ -103,7 +105,7 @@ Input pair V_CE while waking
 The same run printed vce_max_v = 1.53 V at ff and 1.51 V at ff_cold in the enable bench, on
 the input pair, 14 ns after EN rose. While the tails carry a few microamps, VCB sits near
 VCC - 0.24 V, and the input pair's V_CE is close to VCB less the input. A DC sweep of IREF with
-EN high reproduced it (1.58 V at ff). A wide PMOS follower from VCB, with its gate at
+EN high, run by hand on a scratch deck that is not committed, reproduced it (1.58 V at ff). A wide PMOS follower from VCB, with its gate at
 0.53·VCC, now caps VCB near 2.9 V at ff until the mirror takes over. The same sweep then gives
 1.39 V at ff and 1.46 V at ff_cold.
 

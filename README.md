@@ -55,7 +55,7 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 | VCC | 3.135 to 3.465 V |
 | INP, INN | common mode 1.65 V, full scale 0.6 Vppd, 50 Ω source per side |
 | CLKP, CLKN | CML, common mode 1.4 V, 0.5 V peak-to-peak per side, 50 Ω source, track while CLKP > CLKN |
-| OUTP, OUTN | about 0.57 V/V gain, common mode about 0.96 V, 200 fF load each |
+| OUTP, OUTN | gain 0.57 at tt, 0.48 to 0.72 over corners (function bench, schematic); common mode 0.96 V at tt (operating point, schematic); 200 fF load each |
 | IREF | 100 µA into the pin |
 | MODE | 0 for 2 GS/s, VCC for 500 MS/s |
 | EN | VCC on, 0 off |
