@@ -3,7 +3,8 @@
 .include common.inc
 .include nodeset.inc
 .param fin=1e9
-.param thold=4n
+* The hold edge falls on the input's crest, so B swings its whole range against the held H.
+.param thold=4.25n
 .param tstop={thold+2n+tedge}
 
 VEN en 0 {vdd}
