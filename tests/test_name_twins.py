@@ -1,0 +1,54 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SCHEMATIC = """XQF1P RP BP HP GND npn13G2
+XQF2P RP BP HP GND npn13G2
+XQR1P RP BRN HP GND npn13G2
+XQR2P RP BRN HP GND npn13G2
+XQCHP BP VCB SHP GND npn13G2
+XCH1P HP GND cap_cmim w=9.5u l=9.5u""".splitlines()
+
+EXTRACTED = """X0 HP GND cap_cmim l=9.5u w=9.5u
+X1 rp BRN HP GND npn13g2 nx=1
+X2 rp BP HP GND npn13g2 nx=1
+XQCHP BP VCB SHP GND npn13g2 nx=1
+X4 rp BRN HP GND npn13g2 nx=1
+X5 rp BP HP GND npn13g2 nx=1
+Cw0 BP HP 3.7e-16""".splitlines()
+
+
+def load_tool():
+    spec = importlib.util.spec_from_file_location("name_twins", ROOT / "tools" / "name_twins.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_pairs_take_names_on_their_own_nets():
+    lines = load_tool().rename(SCHEMATIC, EXTRACTED)
+
+    assert lines[1] == "XQR1P rp BRN HP GND npn13g2 nx=1"
+    assert lines[2] == "XQF1P rp BP HP GND npn13g2 nx=1"
+    assert lines[4] == "XQR2P rp BRN HP GND npn13g2 nx=1"
+    assert lines[5] == "XQF2P rp BP HP GND npn13g2 nx=1"
+
+
+def test_named_devices_and_other_lines_are_kept():
+    lines = load_tool().rename(SCHEMATIC, EXTRACTED)
+
+    assert [lines[n] for n in (0, 3, 6)] == [EXTRACTED[n] for n in (0, 3, 6)]
+
+
+def test_missing_device_fails():
+    with pytest.raises(SystemExit):
+        load_tool().rename(SCHEMATIC, EXTRACTED[:5])
+
+
+def test_device_on_other_nets_fails():
+    moved = EXTRACTED[:5] + ["X5 rp BP HN GND npn13g2 nx=1"]
+    with pytest.raises(SystemExit):
+        load_tool().rename(SCHEMATIC, moved)
