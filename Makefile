@@ -21,12 +21,22 @@ vce: benches/vce_max.inc
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest benches/vce_max.inc
+# DRAWN CORE
+# signoff names only an npn13G2 that is alone on its nets, so the paired ones get their
+# schematic names back before the benches probe them.
+layout:
+	$(PYTHON) layout/core.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/name_twins.py
+
+test: pytest benches/vce_max.inc layout
 	mkdir -p build
+	signoff run signoff/core.toml -j $(JOBS) | tee build/signoff-core.log
+	tail -n 1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff-run.log
 	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # NOT BUILT YET
-layout im3-sweep datasheet:
+im3-sweep datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1

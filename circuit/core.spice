@@ -63,8 +63,4 @@ XQCXN XDN VCT SXN GND npn13G2
 XQXDP VCC VCC XDP GND npn13G2
 XQXDN VCC VCC XDN GND npn13G2
 
-* WIRE LOADS
-XCWHP HP GND cparasitic c=8f
-XCWHN HN GND cparasitic c=8f
-
 .ends core

@@ -98,11 +98,12 @@ passed, and `SIGNOFF OPEN` means that what failed is on the list signoff/pending
 ```
 python3 -m pip install -e '.[test]'
 make typical      # every bench at the typical corner, both modes
-make test         # the Python tests, then signoff run on signoff/cowhold.toml
+make layout       # draws the core, extracts it, and names its paired npn13G2
+make test         # the Python tests, the layout, then signoff run on both configurations
 ```
 
-`make corners` runs the whole sign-off with the corners and mismatch. `make layout`,
-`make im3-sweep` and `make datasheet` are not built yet and say so. CI runs `.ci/run`, which
+`make corners` runs the whole sign-off with the corners and mismatch. `make im3-sweep` and
+`make datasheet` are not built yet and say so. CI runs `.ci/run`, which
 sets up a virtual environment and calls `make test`.
 
 ## Files
@@ -110,8 +111,10 @@ sets up a virtual environment and calls `make test`.
 | Folder | Contents |
 |---|---|
 | circuit/ | one block a file, hand-written SPICE subcircuits |
+| layout/ | the gdstk script that draws the core |
 | benches/ | plain ngspice decks, one a figure family; benches/vce_*.inc are written by tools/make_vce.py |
 | cowhold/ | Python: coherent FFT and SFDR (spectrum), sampling and sine fit (sampling), bench post-processing (post) |
-| signoff/ | the locked limits, the configuration, and the pending list |
-| doc/ | the design review table and the design failures met |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| signoff/ | the locked limits, the configurations of the whole macro (cowhold.toml) and of the drawn core (core.toml), and the pending list |
+| tools/ | generators of the V_CE includes and of the named core extraction |
+| doc/ | the design review table, the design failures met, and a picture of the core layout |
+| tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
