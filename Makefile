@@ -2,15 +2,16 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIG := signoff/cowhold.toml
 BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable
+NAMED := build/extracted/core_named.spice
 
 .PHONY: typical corners layout im3-sweep datasheet test pytest vce $(BENCHES)
 
 typical: $(BENCHES)
 
-$(BENCHES): benches/vce_max.inc
+$(BENCHES): benches/vce_max.inc $(NAMED)
 	signoff sim $(CONFIG) $@ --corner tt
 
-corners: benches/vce_max.inc
+corners: benches/vce_max.inc $(NAMED)
 	signoff run $(CONFIG) -j $(JOBS)
 
 benches/vce_max.inc benches/vce_save.inc: tools/make_vce.py circuit/*.spice
@@ -28,6 +29,9 @@ layout:
 	$(PYTHON) layout/core.py
 	signoff extract signoff/core.toml core
 	$(PYTHON) tools/name_twins.py
+
+$(NAMED): layout/core.py circuit/core.spice tools/name_twins.py
+	$(MAKE) layout PYTHON=$(PYTHON)
 
 test: pytest benches/vce_max.inc layout
 	mkdir -p build
