@@ -2,15 +2,16 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIG := signoff/cowhold.toml
 BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable
+NAMED := build/extracted/core_named.spice
 
 .PHONY: typical corners layout im3-sweep datasheet test pytest vce $(BENCHES)
 
 typical: $(BENCHES)
 
-$(BENCHES): benches/vce_max.inc
+$(BENCHES): benches/vce_max.inc $(NAMED)
 	signoff sim $(CONFIG) $@ --corner tt
 
-corners: benches/vce_max.inc
+corners: benches/vce_max.inc $(NAMED)
 	signoff run $(CONFIG) -j $(JOBS)
 
 benches/vce_max.inc benches/vce_save.inc: tools/make_vce.py circuit/*.spice
@@ -21,12 +22,25 @@ vce: benches/vce_max.inc
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest benches/vce_max.inc
+# DRAWN CORE
+# signoff names only an npn13G2 that is alone on its nets, so the paired ones get their
+# schematic names back before the benches probe them.
+layout:
+	$(PYTHON) layout/core.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/name_twins.py
+
+$(NAMED): layout/core.py circuit/core.spice tools/name_twins.py
+	$(MAKE) layout PYTHON=$(PYTHON)
+
+test: pytest benches/vce_max.inc layout
 	mkdir -p build
+	signoff run signoff/core.toml -j $(JOBS) | tee build/signoff-core.log
+	tail -n 1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff-run.log
 	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # NOT BUILT YET
-layout im3-sweep datasheet:
+im3-sweep datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
