@@ -38,7 +38,7 @@ test: pytest benches/vce_max.inc layout
 	signoff run signoff/core.toml -j $(JOBS) | tee build/signoff-core.log
 	tail -n 1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff-run.log
-	@echo; echo "OPEN ITEMS (signoff/pending)"; grep -v '^#' signoff/pending | grep .
+	@echo; echo "OPEN ITEMS (signoff/pending)"; grep -v '^#' signoff/pending | grep . || echo none
 	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # NOT BUILT YET
