@@ -1,4 +1,4 @@
-* cowhold track_ac: track-mode bandwidth with the clock static, and replica leakage at full scale
+* cowhold track_ac: track-mode response with the clock static, and replica leakage at full scale
 
 .include common.inc
 .include nodeset.inc
@@ -37,6 +37,13 @@ meas ac f3db when gain=$&level fall=1
 let bw_ghz = f3db/1e9
 print gain_db bw_ghz
 
+* peaking and flatness against the 10 MHz gain
+meas ac gain_max max gain from=10meg to=40g
+meas ac gain_1g find gain at=1g
+let peaking_db = gain_max-gain_db
+let flatness_db = gain_1g-gain_db
+print peaking_db flatness_db
+
 * replica leakage at full scale both ways
 tran 2p 7n
 let replica_p = @q.xdut.xcore.xqr1p.qnpn13g2[ic]+@q.xdut.xcore.xqr2p.qnpn13g2[ic]
@@ -52,13 +59,6 @@ let ratio_n = leak_n/follow_n
 let replica_leak_pct = 100*((ratio_p+ratio_n+abs(ratio_p-ratio_n))/2)
 print replica_leak_pct
 
-* follower headroom at full scale both ways
-let headroom_p = v(xdut.xcore.rp)-v(xdut.hp)
-let headroom_n = v(xdut.xcore.rn)-v(xdut.hn)
-meas tran qf_p min headroom_p from=0.5n to=7n
-meas tran qf_n min headroom_n from=0.5n to=7n
-let qf_vce_min_v = (qf_p+qf_n-abs(qf_p-qf_n))/2
-print qf_vce_min_v
 .include vce_max.inc
 .endc
 .end

@@ -1,6 +1,6 @@
 * cowhold bias network
 
-.subckt bias VCC GND IREF MODE EN VGN VGF VCB VCT VBC
+.subckt bias VCC GND IREF MODE EN VGN VGF VCB VCT VBC VBT
 
 * REFERENCE
 XMREF IREF IREF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ two units for 100 uA, 50 uA a unit
@@ -60,5 +60,20 @@ XRWCB3 VGCL GND GND rppd w=1u l=204.8u       $ 53 kohm, VGCL = 0.53*VCC sets the
 XRWCT1 VCC VCT GND rppd w=1u l=154.5u        $ 40 kohm, VCT = 0.67*VCC
 XRWCT2 VCT GND GND rppd w=1u l=309.3u        $ 80 kohm
 XRWBC VBC GND GND rppd w=1u l=967u           $ 250 kohm, 10 uA
+
+* TAIL REFERENCE
+* The input stage's npn13G2 tails mirror this diode. A copy of IREF feeds it through a PMOS
+* mirror, and the emitter resistors are rsil on both sides, so the tails' share of the
+* diode's extra V_BE stays nearly constant over temperature.
+XMTC DTC VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 50 uA copy of IREF
+XRTC PTC DTC GND rppd w=1u l=78u             $ 20 kohm takes the copy's V_DS down near its diode's
+XMPTD PTC PTC VCC VCC sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ small gates, so the tails wake with VGN
+XMPT PTO PTC VCC VCC sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ twice its diode, 100 uA into the reference
+XRTO PTO VBT GND rppd w=1u l=29u             $ 7.5 kohm, the same for the PMOS output
+XQTD VBT VBT ETD GND npn13G2                 $ one cell at a fifth of a tail cell's current
+XRTD ETD GND GND rsil w=0.5u l=206u          $ 2.8 kohm, 0.25 V: the tails' 0.2 V plus the V_BE step of a fifth of their current
+* With EN low the PMOS gate is pulled to VCC and the tail bases to GND, so nothing flows.
+XMTU PTC EN VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTOFF VBT ENB GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends bias

@@ -1,13 +1,23 @@
 * cowhold input stage and its replica
 
-.subckt input_stage VCC GND INP INN BP BN BRP BRN VCB VGN
+.subckt input_stage VCC GND INP INN BP BN BRP BRN VCB VBT
 
 * MAIN PAIR
 XQ1P C1P INP E1P GND npn13G2                 $ 1 mA in one Nx=1 cell, fT near its peak
 XQ1N C1N INN E1N GND npn13G2
 XRD E1P E1N GND rsil w=0.5u l=162u           $ 2.2 kohm, I_0*R_D = 2.2 V keeps i(R_D) under 0.3*I_0 at ff_cold
-XMTP E1P VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=20 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 20 units, 1 mA
-XMTN E1N VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=20 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* TAILS
+* Two npn13G2 cells a side put about 8 fF on the emitter node, far from bypassing R_D, and
+* 0.5 mA a cell keeps them out of quasi-saturation down to E1 = 0.35 V at ss.
+XQT1P E1P VBT ET1P GND npn13G2
+XQT2P E1P VBT ET2P GND npn13G2
+XQT1N E1N VBT ET1N GND npn13G2
+XQT2N E1N VBT ET2N GND npn13G2
+XRT1P ET1P GND GND rsil w=1u l=56u           $ 400 ohm, 0.2 V at 0.5 mA
+XRT2P ET2P GND GND rsil w=1u l=56u
+XRT1N ET1N GND GND rsil w=1u l=56u
+XRT2N ET2N GND GND rsil w=1u l=56u
 
 * CASCODES
 * INP pulls its own collector down, so it drives BN and the path stays non-inverting.
@@ -23,8 +33,14 @@ XRLN VCC BN GND rppd w=2u l=4u
 XQ1RP C1RP INP E1RP GND npn13G2
 XQ1RN C1RN INN E1RN GND npn13G2
 XRDR E1RP E1RN GND rsil w=0.5u l=162u
-XMTRP E1RP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=20 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMTRN E1RN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=20 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XQT1RP E1RP VBT ET1RP GND npn13G2
+XQT2RP E1RP VBT ET2RP GND npn13G2
+XQT1RN E1RN VBT ET1RN GND npn13G2
+XQT2RN E1RN VBT ET2RN GND npn13G2
+XRT1RP ET1RP GND GND rsil w=1u l=56u
+XRT2RP ET2RP GND GND rsil w=1u l=56u
+XRT1RN ET1RN GND GND rsil w=1u l=56u
+XRT2RN ET2RN GND GND rsil w=1u l=56u
 XQ2RP BRN VCB C1RP GND npn13G2
 XQ2RN BRP VCB C1RN GND npn13G2
 XRLRP VRC BRP GND rppd w=2u l=4u
