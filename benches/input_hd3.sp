@@ -22,7 +22,8 @@ VINP inp_s 0 SIN({vcm_in} {vfs/4} {fast_in})
 VINN inn_s 0 SIN({vcm_in} {-vfs/4} {fast_in})
 
 * Harmonics well under -80 dBc need the step held far below the tone's period and tight
-* tolerances. The window holds a whole number of periods at both tones, so no taper is used.
+* tolerances. The window holds a whole number of periods at both tones. A Hann taper keeps
+* the slow thermal drift left after the warm-up out of the third harmonic's bin.
 .options method=gear reltol=1e-6 abstol=1e-14 vntol=1e-9 chgtol=1e-18
 .csparam vcm_in={vcm_in}
 .csparam amplitude={vfs/4}
@@ -31,6 +32,7 @@ VINN inn_s 0 SIN({vcm_in} {-vfs/4} {fast_in})
 .csparam tstart={twarm}
 .csparam tstop={twarm+window}
 .csparam tstep={tstep}
+.csparam span={window}
 
 .control
 save v(xdut.bp) v(xdut.bn)
@@ -44,8 +46,9 @@ foreach tone $&fast_in $&lp_in
   let last = length(time)-2
   let base = v(xdut.bp)[0,last]-v(xdut.bn)[0,last]
   let phase = 2*pi*$tone*time[0,last]
-  let first = sqrt(mean(base*sin(phase))^2+mean(base*cos(phase))^2)
-  let third = sqrt(mean(base*sin(3*phase))^2+mean(base*cos(3*phase))^2)
+  let taper = base*(1-cos(2*pi*(time[0,last] - $&tstart)/$&span))
+  let first = sqrt(mean(taper*sin(phase))^2+mean(taper*cos(phase))^2)
+  let third = sqrt(mean(taper*sin(3*phase))^2+mean(taper*cos(3*phase))^2)
   let hd3_dbc = 20*log10(third/first)
   if $tone eq $&fast_in
     let hd3_fast_dbc = hd3_dbc
