@@ -62,14 +62,16 @@ XRWCT2 VCT GND GND rppd w=1u l=309.3u        $ 80 kohm
 XRWBC VBC GND GND rppd w=1u l=967u           $ 250 kohm, 10 uA
 
 * TAIL REFERENCE
-* The input stage's npn13G2 tails mirror this diode. A copy of IREF feeds it through a PMOS
-* mirror, and the emitter resistors are rsil on both sides, so the tails' share of the
-* diode's extra V_BE stays nearly constant over temperature.
+* The input stage's npn13G2 tails mirror this diode, which a PMOS copy of IREF feeds. The diode
+* runs at a fifth of a tail cell's current, and the V_BE step between them is close to PTAT.
+* The emitter resistors are rsil on both sides because its large TC1 nearly cancels that drift.
 XMTC DTC VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 50 uA copy of IREF
 XRTC PTC DTC GND rppd w=1u l=78u             $ 20 kohm takes the copy's V_DS down near its diode's
 XMPTD PTC PTC VCC VCC sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ small gates, so the tails wake with VGN
 XMPT PTO PTC VCC VCC sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ twice its diode, 100 uA into the reference
 XRTO PTO VBT GND rppd w=1u l=29u             $ 7.5 kohm, the same for the PMOS output
+* VBT has no capacitor. The tails' signal currents cancel there, and 0.6 pF on VBT held the
+* tails off for 15 ns after VGN woke, while the cascodes saw B near VCC.
 XQTD VBT VBT ETD GND npn13G2                 $ one cell at a fifth of a tail cell's current
 XRTD ETD GND GND rsil w=0.5u l=206u          $ 2.8 kohm, 0.25 V: the tails' 0.2 V plus the V_BE step of a fifth of their current
 * With EN low the PMOS gate is pulled to VCC and the tail bases to GND, so nothing flows.

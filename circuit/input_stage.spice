@@ -8,8 +8,9 @@ XQ1N C1N INN E1N GND npn13G2
 XRD E1P E1N GND rsil w=0.5u l=162u           $ 2.2 kohm, I_0*R_D = 2.2 V keeps i(R_D) under 0.3*I_0 at ff_cold
 
 * TAILS
-* Two npn13G2 cells a side put about 8 fF on the emitter node, far from bypassing R_D, and
-* 0.5 mA a cell keeps them out of quasi-saturation down to E1 = 0.35 V at ss.
+* Two npn13G2 cells a side put about 8 fF on the emitter node, far from bypassing R_D. At
+* 0.5 mA a cell they stay out of quasi-saturation with E1 down to 0.45 V at ss. One cell at
+* 1 mA would load E1 with 1 mS at 0.35 V.
 XQT1P E1P VBT ET1P GND npn13G2
 XQT2P E1P VBT ET2P GND npn13G2
 XQT1N E1N VBT ET1N GND npn13G2
