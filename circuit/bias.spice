@@ -80,9 +80,9 @@ XRTD ETD GND GND rsil w=0.5u l=206u          $ 2.8 kohm, 0.25 V: the tails' 0.2 
 * the input's peak less a leakage V_BE, and the tails saw 1.55 V of V_CE at ff and ss_hot. A
 * constant trickle in the tails instead puts 1.55 V on the input cascodes at ff_cold.
 XMTU PTC EN VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The trickle source is always on. Gated by EN, its channel charge kicked VBT to 1.4 V.
 XMTK VBT GND VCC VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ long, for 0.15 to 0.35 uA
 XMTS VBT ENB DTK GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTH DTK DTK GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ wide, for a low V_GS at a trickle
-* The trickle source is always on: gated by EN, its channel charge kicked VBT to 1.4 V.
 
 .ends bias
