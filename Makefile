@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= 8
 CONFIG := signoff/cowhold.toml
-BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable
+BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable start
 
 .PHONY: typical corners layout im3-sweep datasheet test pytest vce $(BENCHES)
 

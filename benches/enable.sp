@@ -1,39 +1,41 @@
-* cowhold enable: power-down with the clock running, wake-up, then MODE toggled while running
+* cowhold enable: EN dropped and raised with the clock and input running, then MODE changed and back
 
 .include common.inc
+.include nodeset.inc
 .include clock.inc
-.param ton=20n
-.param tmode=150n
-.param tback=250n
-.param tstop=300n
+.param fin={5/32*fs}
+.param tfit={32*tclk}
+.param toff=10n
+.param ton=50n
+.param tmode={ton+140n+tfit}
+.param tback={tmode+20n}
+.param tstop={tback+60n+tfit}
+.param tramp=1n
 
-VEN en 0 PWL(0 0 {ton} 0 {ton+1n} {vdd})
-VMODE mode 0 PWL(0 {lp*vdd} {tmode} {lp*vdd} {tmode+1n} {(1-lp)*vdd} {tback} {(1-lp)*vdd} {tback+1n} {lp*vdd})
-VINP inp_s 0 SIN({vcm_in} {vfs/4} 101meg)
-VINN inn_s 0 SIN({vcm_in} {-vfs/4} 101meg)
+VEN en 0 PWL(0 {vdd} {toff} {vdd} {toff+tramp} 0 {ton} 0 {ton+tramp} {vdd})
+VMODE mode 0 PWL(0 {lp*vdd} {tmode} {lp*vdd} {tmode+tramp} {(1-lp)*vdd} {tback} {(1-lp)*vdd} {tback+tramp} {lp*vdd})
+VINP inp_s 0 SIN({vcm_in} {vfs/4} {fin})
+VINN inn_s 0 SIN({vcm_in} {-vfs/4} {fin})
 
 .options method=gear reltol=1e-4
 .tran 5p {tstop}
-.csparam ton={ton}
-.csparam off_from={ton/2}
-.csparam on_from={tmode-20n}
-.csparam on_to={tmode}
+.csparam pd_from={ton-15n}
+.csparam pd_to={ton}
 
 .control
-save i(vcc)
+save i(vcc) v(en) v(mode) v(inp_s) v(inn_s) v(clkp) v(clkn)
 .include vce_save.inc
 run
 
-* power-down current
-meas tran ioff avg i(vcc) from=$&off_from to=$&ton
+* power-down current, settled
+meas tran ioff avg i(vcc) from=$&pd_from to=$&pd_to
 let pd_ua = -ioff*1e6
+print pd_ua
 
-* wake time: EN rising to 90% of the settled supply current
-meas tran ion avg i(vcc) from=$&on_from to=$&on_to
-let level = 0.9*ion
-meas tran twake when i(vcc)=$&level fall=1 from=$&ton
-let wake_ns = (twake-ton)*1e9
-print pd_ua wake_ns
+let vout = v(outp)-v(outn)
+let vin = v(inp_s)-v(inn_s)
+let vclk = v(clkp)-v(clkn)
+wrdata enable.txt vout vin vclk v(en) v(mode)
 .include vce_max.inc
 .endc
 .end

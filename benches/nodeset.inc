@@ -10,3 +10,4 @@
 .nodeset v(xdut.xin.e1p)=0.77 v(xdut.xin.e1n)=0.77 v(xdut.xin.e1rp)=0.77 v(xdut.xin.e1rn)=0.77
 .nodeset v(xdut.xin.c1p)={vdd-1.69} v(xdut.xin.c1n)={vdd-1.69} v(xdut.xin.c1rp)={vdd-1.69} v(xdut.xin.c1rn)={vdd-1.69}
 .nodeset v(xdut.xclk.esp)=0.77 v(xdut.xclk.esn)=0.77 v(xdut.xclk.ehp)=0.77 v(xdut.xclk.ehn)=0.77
+.nodeset v(xdut.xbias.tailsoff)=0 v(xdut.xbias.stiff)={vdd} v(xdut.xbias.stiffb)=0 v(xdut.xbias.stiffon)={vdd} v(xdut.xbias.stiffoff)=0 v(xdut.xbias.clampd)=0

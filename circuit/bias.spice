@@ -11,6 +11,30 @@ XMPE ENB EN VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMNE ENB EN GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOFF IREF ENB GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ takes all of IREF at under 0.1 V
 
+* STIFF-PATH ENABLE
+* The stiff cascode-base paths stay on while EN is high or the tails still run. When EN falls
+* they hold until the tails have died, so VCB rises with B and no cascode emitter is left
+* behind. On waking they join at once with EN.
+XMTS TAILSOFF VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ one tail unit, 50 uA
+XMTU TAILSOFF GND VCC VCC sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ weak pull-up, so the sense trips near a tenth of the tail current
+XMSA1 STIFF ENB VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSA2 STIFF TAILSOFF VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSA3 STIFF ENB STACK GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSA4 STACK TAILSOFF GND GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSB1 STIFFB STIFF VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSB2 STIFFB STIFF GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSC1 STIFFON STIFFB VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC2 STIFFON STIFFB GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The pull-ups take the last stage, so the sinks below VCB let go before its pull-up does. In
+* the other order VCB fell 0.12 V as the paths opened, and the emitters fell with it.
+XMSD1 STIFFOFF STIFFON VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSD2 STIFFOFF STIFFON GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Once the stiff paths are off, both gate lines are grounded, so the last few percent of the
+* tails stop at once. Left to the 16 ns decay of the line, they pulled the cascode emitters down
+* after VCB as it fell back to its divider.
+XMKN VGN STIFFB GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMKF VGF STIFFB GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * MODE
 * The fast-mode halves of the switched tails get a gate line of their own, fed by a mirrored
 * copy of IREF. Sharing VGN through a pass device dumped the 3.4 pF of the fast line onto VGN at
@@ -29,34 +53,39 @@ XMPD VGF MODE GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.
 * CASCODE BASES
 * VCB follows the load drop: a mirrored copy of I_0*R_L plus a fixed 0.24 V. The input and hold
 * cascodes then keep their V_CE through every partial-current state of a wake-up.
-XMPCB VCBT ENB VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ on while EN is high
+XMPCB VCBT STIFFOFF VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ on while EN is high or the tails run
 XRCB1 VCBT VCB GND rppd w=2u l=10u           $ 1.33 kohm, with the switch 2.5*R_L
 XMCB VCB VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ about 0.3 mA at its V_DS of 2.4 V, so its drop tracks I_0*R_L
 XRCB2 VCB VCBD GND rppd w=1u l=55.8u         $ 14.5 kohm, 0.17 mA in R_CB1 gives the 0.24 V
-XMNCB VCBD EN GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNCB VCBD STIFFON GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCB VCB GND cap_cmim w=20u l=20u
 * While the tails wake, VCB would sit near VCC - 0.24 V and put 1.58 V across the input pair
 * (ff, bottom of the input swing). This follower caps VCB near 0.82*VCC until the mirror takes over.
-XMCL GND VGCL VCB VCC sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=134u pd=134u       $ wide, to take 0.3 mA at little overdrive
+* The clamp is switched off with the stiff paths. Left on in power-down, its subthreshold
+* current pulled VCB 0.3 V below the level it had reached, and the cascode emitters followed.
+XMCL CLAMPD VGCL VCB VCC sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=134u pd=134u       $ wide, to take 0.3 mA at little overdrive
+XMCLS CLAMPD STIFFON GND GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 0.4 mA at under 0.1 V
 
 * Switch cascode base, stiff for 12 uA of base current while enabled.
-XMPCT VCTT ENB VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMPCT VCTT STIFFOFF VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XRCT1 VCTT VCT GND rppd w=1u l=14.9u         $ 3.93 kohm, 4 kohm with the switch
 XRCT2 VCT VCTD GND rppd w=1u l=30.7u         $ 8 kohm, VCT = 0.67*VCC
-XMNCT VCTD EN GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNCT VCTD STIFFON GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCT VCT GND cap_cmim w=20u l=20u
 
 * Buffer cascode base, one V_BE below VCC.
-XQBIAS VCC VCC VBC GND npn13G2
+* Self-heating is off in this diode. Its thermal model gave NaN in the operating point when the
+* deck started in hold with no starting guess, and its current is constant, as in the rail diodes.
+XQBIAS VCC VCC VBC GND npn13G2 selft=0
 XMBC VBC VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 100 uA
 XCBC VBC GND cap_cmim w=20u l=20u
 
 * POWER-DOWN HOLD
 * Weak always-on dividers keep every cascode base near its operating level with EN low, when
 * no base current flows, so no V_CE rises toward VCC.
-XRWCB1 VCC VCB GND rppd w=1u l=89u           $ 23 kohm, VCB = 0.77*VCC
-XRWCB2 VCB VGCL GND rppd w=1u l=92.6u        $ 24 kohm
-XRWCB3 VGCL GND GND rppd w=1u l=204.8u       $ 53 kohm, VGCL = 0.53*VCC sets the clamp
+XRWCB1 VCC VCB GND rppd w=1u l=65.3u         $ 16.9 kohm, VCB = 0.82*VCC, near the level the clamp leaves it at
+XRWCB2 VCB VGCL GND rppd w=1u l=105u         $ 27.2 kohm
+XRWCB3 VGCL GND GND rppd w=1u l=192.4u       $ 49.8 kohm, VGCL = 0.53*VCC sets the clamp
 XRWCT1 VCC VCT GND rppd w=1u l=154.5u        $ 40 kohm, VCT = 0.67*VCC
 XRWCT2 VCT GND GND rppd w=1u l=309.3u        $ 80 kohm
 XRWBC VBC GND GND rppd w=1u l=967u           $ 250 kohm, 10 uA

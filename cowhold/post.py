@@ -13,6 +13,8 @@ FUNCTION_SAMPLES = 32
 FUNCTION_CYCLES = 5
 SFDR_SAMPLES = 128
 SFDR_BIN = 61
+SETTLED_SAMPLES = 32
+SETTLED_PCT = 1.0
 
 
 def hold_edges(time, clock):
@@ -38,8 +40,8 @@ def last_edges(time, clock, count):
     return edges[-count:]
 
 
-def function(folder):
-    data = read_wrdata(folder / "function.txt", 6)
+def function(folder, name="function"):
+    data = read_wrdata(folder / f"{name}.txt", 6)
     time, output, source, clock = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     edges = last_edges(time, clock, FUNCTION_SAMPLES)
     frequency = FUNCTION_CYCLES / FUNCTION_SAMPLES / np.median(np.diff(edges))
@@ -50,6 +52,64 @@ def function(folder):
     fit = fit_sine(edges + lead, held_values(time, output, edges), frequency, FULL_SCALE)
     # The sampling instant lags the clock crossing, and aperture_ps is that lag.
     return {"fit_error_pct": fit["error_pct"], "gain": fit["gain"], "aperture_ps": -fit["delay_s"] * 1e12}
+
+
+def start(folder):
+    return function(folder, "start")
+
+
+def enable(folder):
+    data = read_wrdata(folder / "enable.txt", 10)
+    time, output, source, clock, enable_pin, mode = (data[:, column] for column in (0, 1, 3, 5, 7, 9))
+    edges = hold_edges(time, clock)
+    edges = edges[edges + READ_DELAY <= time[-1]]
+    frequency = FUNCTION_CYCLES / FUNCTION_SAMPLES / np.median(np.diff(edges))
+    lead = source_phase(time, source, frequency) / (2 * np.pi * frequency)
+    held = held_values(time, output, edges)
+
+    # EN falls and rises once, MODE leaves and comes back
+    level = enable_pin.max() / 2
+    falls, rises = crossings(time, enable_pin, level)
+    if len(falls) != 1 or len(rises) != 1 or rises[0] < falls[0]:
+        raise RecordError(f"EN should fall once and then rise once, it fell {len(falls)} and rose {len(rises)} times")
+    mode_edges = np.sort(np.concatenate(crossings(time, mode, level)))
+    if len(mode_edges) != 2 or mode_edges[0] < rises[0]:
+        raise RecordError(f"MODE should change twice after EN rises, it changed {len(mode_edges)} times")
+
+    # MODE is judged from its return only: the clock runs at the bench's own rate, and the
+    # other mode is neither specified nor fitted there.
+    return {"wake_ns": settling_time(edges, held, lead, frequency, rises[0], mode_edges[0]) * 1e9,
+            "mode_ns": settling_time(edges, held, lead, frequency, mode_edges[1], time[-1]) * 1e9}
+
+
+def crossings(time, values, level):
+    """Times where values fall below and rise above level, as two arrays."""
+    above = values > level
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[falls], time[rises]
+
+
+def settling_time(edges, held, lead, frequency, event, end):
+    """From event until the held samples stay within SETTLED_PCT of a fit on the last stretch before end."""
+    judged = (edges > event) & (edges + READ_DELAY <= end)
+    stretch = np.nonzero(judged)[0][-SETTLED_SAMPLES:]
+    if len(stretch) < SETTLED_SAMPLES:
+        raise RecordError(f"{np.count_nonzero(judged)} held samples after the edge, at least {SETTLED_SAMPLES} are needed")
+    fit = fit_sine(edges[stretch] + lead, held[stretch], frequency, FULL_SCALE)
+    if fit["error_pct"] > SETTLED_PCT:
+        raise RecordError(f"the fit stretch itself is {fit['error_pct']:.3g} %FS off, so the record never settles")
+
+    omega = 2 * np.pi * frequency
+    amplitude = fit["gain"] * FULL_SCALE / 2
+    expected = fit["offset"] + amplitude * np.sin(omega * (edges + lead - fit["delay_s"]))
+    error_pct = 100 * np.abs(held - expected) / (FULL_SCALE * fit["gain"])
+    late = np.nonzero(judged & (error_pct > SETTLED_PCT))[0]
+    if len(late) == 0:
+        return edges[judged][0] + READ_DELAY - event
+    if late[-1] >= stretch[0]:
+        raise RecordError("held samples are still off within the fit stretch")
+    return edges[late[-1] + 1] + READ_DELAY - event
 
 
 def source_phase(time, values, frequency):
@@ -111,7 +171,7 @@ def tone_amplitude(time, values, frequency, line):
     return float(np.hypot(solution[0], solution[1]))
 
 
-BENCHES = {"function": function, "sfdr": sfdr, "feedthrough": feedthrough}
+BENCHES = {"function": function, "start": start, "sfdr": sfdr, "feedthrough": feedthrough, "enable": enable}
 
 
 def main(argv):

@@ -67,3 +67,82 @@ def test_tone_phasor_ratio_catches_a_phase_slip():
     ratio = post.tone_phasor(time, slipped, 1e9) / post.tone_phasor(time, base, 1e9)
     assert 100 * abs(ratio - 1) == pytest.approx(2.0, abs=0.01)
     assert post.tone_phasor(time, base, 1e9) == pytest.approx(0.1 * np.exp(0.5j), abs=1e-9)
+
+
+# ENABLE AND MODE TIMES
+
+EN_FALL = 10e-9
+EN_RISE = 40e-9
+MODE_AWAY = 100e-9
+MODE_BACK = 120e-9
+RECORD_END = 170e-9
+TONE = 5 / 32 / PERIOD
+FULL_SCALE_OUT = 0.3    # 0.6 V full scale at a gain of 0.5
+
+
+def enable_record(wake_tau=10e-9, mode_tau=5e-9, ripple=0):
+    """A held output that is 5 %FS off after EN rises and 3 %FS off after MODE returns, each decaying."""
+    time = np.arange(0, RECORD_END, 5e-12)
+    source = 0.3 * np.sin(2 * np.pi * TONE * time + 0.4)
+    # read 180 ps after the edge, so a continuous output late by that much looks sampled 25 ps late
+    output = 0.15 * np.sin(2 * np.pi * TONE * (time - post.READ_DELAY - 25e-12) + 0.4) + 0.01
+    error = np.zeros_like(time)
+    woken = time > EN_RISE
+    error[woken] += 0.05 * FULL_SCALE_OUT * np.exp(-(time[woken] - EN_RISE) / wake_tau)
+    error[time < EN_RISE] = 0.2
+    error[(time > MODE_AWAY) & (time < MODE_BACK)] = 0.1
+    back = time > MODE_BACK
+    error[back] += 0.03 * FULL_SCALE_OUT * np.exp(-(time[back] - MODE_BACK) / mode_tau)
+    # alternate samples 2 %FS apart, which no fit can take up
+    error[back] += ripple * 0.02 * FULL_SCALE_OUT * np.sign(np.sin(np.pi * time[back] / PERIOD))
+    enable = np.where((time > EN_FALL) & (time < EN_RISE), 0.0, 3.3)
+    mode = np.where((time > MODE_AWAY) & (time < MODE_BACK), 3.3, 0.0)
+    columns = [output + error, source, clock(time), enable, mode]
+    return np.column_stack([column for values in columns for column in (time, values)])
+
+
+def write_record(folder, table):
+    np.savetxt(folder / "enable.txt", table, fmt="%.12e")
+
+
+def test_enable_times_known_answer(tmp_path):
+    write_record(tmp_path, enable_record())
+    times = post.enable(tmp_path)
+    # 5 %FS decaying with 10 ns reaches 1 %FS after 16.1 ns, 3 %FS with 5 ns after 5.5 ns, within a clock period
+    assert times["wake_ns"] == pytest.approx(16.1, abs=1e9 * PERIOD)
+    assert times["mode_ns"] == pytest.approx(5.5, abs=1e9 * PERIOD)
+
+
+def test_enable_times_follow_the_decay(tmp_path):
+    write_record(tmp_path, enable_record(wake_tau=5e-9, mode_tau=10e-9))
+    times = post.enable(tmp_path)
+    assert times["wake_ns"] == pytest.approx(8.05, abs=1e9 * PERIOD)
+    assert times["mode_ns"] == pytest.approx(11.0, abs=1e9 * PERIOD)
+
+
+def test_enable_refuses_a_missing_record(tmp_path):
+    with pytest.raises(RecordError):
+        post.enable(tmp_path)
+
+
+def test_enable_refuses_a_garbled_record(tmp_path):
+    write_record(tmp_path, enable_record())
+    lines = (tmp_path / "enable.txt").read_text().splitlines()
+    lines[1000] = lines[1000][:40]
+    (tmp_path / "enable.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError):
+        post.enable(tmp_path)
+
+
+def test_enable_refuses_a_record_without_the_mode_return(tmp_path):
+    table = enable_record()
+    table[:, 9] = np.where(table[:, 8] > MODE_AWAY, 3.3, 0.0)
+    write_record(tmp_path, table)
+    with pytest.raises(RecordError):
+        post.enable(tmp_path)
+
+
+def test_enable_refuses_a_record_that_never_settles(tmp_path):
+    write_record(tmp_path, enable_record(ripple=1))
+    with pytest.raises(RecordError):
+        post.enable(tmp_path)
