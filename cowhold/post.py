@@ -60,6 +60,8 @@ def start(folder):
 
 def enable(folder):
     data = read_wrdata(folder / "enable.txt", 10)
+    # ngspice prints a few steps at breakpoints with equal times to ten digits, so the repeats go
+    data = data[np.append(np.diff(data[:, 0]) != 0, True)]
     time, output, source, clock, enable_pin, mode = (data[:, column] for column in (0, 1, 3, 5, 7, 9))
     edges = hold_edges(time, clock)
     edges = edges[edges + READ_DELAY <= time[-1]]

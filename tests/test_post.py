@@ -146,3 +146,10 @@ def test_enable_refuses_a_record_that_never_settles(tmp_path):
     write_record(tmp_path, enable_record(ripple=1))
     with pytest.raises(RecordError):
         post.enable(tmp_path)
+
+
+def test_enable_drops_repeated_times(tmp_path):
+    table = enable_record()
+    table = np.insert(table, 5000, table[5000], axis=0)
+    write_record(tmp_path, table)
+    assert post.enable(tmp_path)["wake_ns"] == pytest.approx(16.1, abs=1e9 * PERIOD)
