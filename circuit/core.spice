@@ -11,11 +11,13 @@ XQF2N RN BN HN GND npn13G2
 
 * REPLICAS
 * Base on the opposite side's B', emitter on this side's H. Two separate cells match the
-* followers' junction area and draw their own mismatch.
-XQR1P RP BRN HP GND npn13G2
-XQR2P RP BRN HP GND npn13G2
-XQR1N RN BRP HN GND npn13G2
-XQR2N RN BRP HN GND npn13G2
+* followers' junction area and draw their own mismatch. Self-heating is off in every cell
+* of the core that carries no current (replicas, dummies) or a switched one (the I_H dump):
+* the kit's thermal model gave NaN in the operating point of a start in hold with no guess.
+XQR1P RP BRN HP GND npn13G2 selft=0
+XQR2P RP BRN HP GND npn13G2 selft=0
+XQR1N RN BRP HN GND npn13G2 selft=0
+XQR2N RN BRP HN GND npn13G2 selft=0
 
 * RAIL CASCODES
 * The rail carries I_S in both phases, so it stays one V_BE below VCC.
@@ -49,8 +51,8 @@ XQCT2N HN VCT STN GND npn13G2
 XQCHP BP VCB SHP GND npn13G2                 $ one cell for I_H = 1.1 mA
 XQCHN BN VCB SHN GND npn13G2
 * The dummy gives B' the hold cascode's collector capacitance, so B' keeps B's pole in hold.
-XQDP BRP VCB VCB GND npn13G2
-XQDN BRN VCB VCB GND npn13G2
+XQDP BRP VCB VCB GND npn13G2 selft=0
+XQDN BRN VCB VCB GND npn13G2 selft=0
 
 * DUMP CASCODES
 XQCD1P RP VCT SDP GND npn13G2                $ I_S in hold
@@ -58,9 +60,9 @@ XQCD2P RP VCT SDP GND npn13G2
 XQCD1N RN VCT SDN GND npn13G2
 XQCD2N RN VCT SDN GND npn13G2
 * I_H in track goes to its own diode, not to the rail.
-XQCXP XDP VCT SXP GND npn13G2
-XQCXN XDN VCT SXN GND npn13G2
-XQXDP VCC VCC XDP GND npn13G2
-XQXDN VCC VCC XDN GND npn13G2
+XQCXP XDP VCT SXP GND npn13G2 selft=0
+XQCXN XDN VCT SXN GND npn13G2 selft=0
+XQXDP VCC VCC XDP GND npn13G2 selft=0
+XQXDN VCC VCC XDN GND npn13G2 selft=0
 
 .ends core

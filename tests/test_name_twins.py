@@ -10,6 +10,7 @@ XQF2P RP BP HP GND npn13G2
 XQR1P RP BRN HP GND npn13G2
 XQR2P RP BRN HP GND npn13G2
 XQCHP BP VCB SHP GND npn13G2
+XQFC1P VCC VCC RP GND npn13G2 selft=0
 XCH1P HP GND cap_cmim w=9.5u l=9.5u""".splitlines()
 
 EXTRACTED = """X0 HP GND cap_cmim l=9.5u w=9.5u
@@ -18,7 +19,8 @@ X2 rp BP HP GND npn13g2 nx=1
 XQCHP BP VCB SHP GND npn13g2 nx=1
 X4 rp BRN HP GND npn13g2 nx=1
 X5 rp BP HP GND npn13g2 nx=1
-Cw0 BP HP 3.7e-16""".splitlines()
+Cw0 BP HP 3.7e-16
+XQFC1P VCC VCC rp GND npn13g2 nx=1""".splitlines()
 
 
 def load_tool():
@@ -49,6 +51,13 @@ def test_missing_device_fails():
 
 
 def test_device_on_other_nets_fails():
-    moved = EXTRACTED[:5] + ["X5 rp BP HN GND npn13g2 nx=1"]
+    moved = EXTRACTED[:5] + ["X5 rp BP HN GND npn13g2 nx=1"] + EXTRACTED[6:]
     with pytest.raises(SystemExit):
         load_tool().rename(SCHEMATIC, moved)
+
+
+def test_self_heating_setting_follows_the_schematic():
+    lines = load_tool().rename(SCHEMATIC, EXTRACTED)
+
+    assert lines[7] == "XQFC1P VCC VCC rp GND npn13g2 nx=1 selft=0"
+    assert "selft" not in lines[2]

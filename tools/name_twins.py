@@ -21,6 +21,16 @@ def bipolars(lines):
     return found
 
 
+def thermal_settings(lines):
+    """selft settings of the schematic's npn13G2, by name."""
+    settings = {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if len(words) >= 6 and words[0][0] in "Xx" and words[5].lower() == "npn13g2":
+            settings[words[0].upper()] = [word for word in words[6:] if word.lower().startswith("selft=")]
+    return settings
+
+
 def rename(schematic, extracted):
     """The extracted lines with each npn13G2 named after a schematic device on the same three nets."""
     wanted = defaultdict(list)
@@ -41,6 +51,14 @@ def rename(schematic, extracted):
         if not wanted[nets]:
             sys.exit(f"{name} on {' '.join(nets)} has no schematic device left to take its name")
         lines[number] = wanted[nets].pop(0) + lines[number][len(name):]
+
+    # Magic's netlist drops instance parameters, so a cell whose self-heating is off in the
+    # schematic gets selft back here. It is a model switch, not geometry.
+    settings = thermal_settings(schematic)
+    for number, name, _ in bipolars(lines):
+        extra = settings.get(name.upper(), [])
+        if extra and "selft=" not in lines[number].lower():
+            lines[number] = lines[number].rstrip() + " " + " ".join(extra)
     return lines
 
 
