@@ -4,7 +4,7 @@ CONFIG := signoff/cowhold.toml
 BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable start
 NAMED := build/extracted/core_named.spice
 
-.PHONY: typical corners layout im3-sweep datasheet test pytest vce $(BENCHES)
+.PHONY: typical corners layout crossed input-hd3 im3-sweep datasheet test pytest vce $(BENCHES)
 
 typical: $(BENCHES)
 
@@ -40,6 +40,19 @@ test: pytest benches/vce_max.inc layout
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff-run.log
 	@echo; echo "OPEN ITEMS (signoff/pending)"; grep -v '^#' signoff/pending | grep . || echo none
 	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# OUTSIDE CI
+# Each block's shortest benches at the crossed corners, and the input stage's HD3 at ff_cold.
+RUNS := tools/runs.toml
+CROSSED := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
+SHORT := function track_ac settle feedthrough enable start
+
+crossed: benches/vce_max.inc $(NAMED)
+	mkdir -p build/crossed
+	for corner in $(CROSSED); do signoff sim $(RUNS) $(SHORT) --corner $$corner --samples 0 -j $(JOBS) --out build/crossed/$$corner 2>&1 | tee build/crossed/$$corner.log; done
+
+input-hd3: benches/vce_max.inc $(NAMED)
+	signoff sim $(RUNS) input_hd3 --corner ff_cold -j $(JOBS)
 
 # NOT BUILT YET
 im3-sweep datasheet:
