@@ -33,12 +33,16 @@ XQH2N SXN CLKP EHN GND npn13G2 selft=0
 XMHN EHN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=22 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * KEEP-ALIVE
-* A standing 50 uA holds the hold and dump cascodes' emitters at one V_BE below their bases
-* while their switch is off. Left floating, they rise until the switch below sees 1.5 V at each
-* clock crossing, and the operating point has no DC path to solve them.
-XMKP SHP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* A standing current holds the hold, dump and I_H dump cascodes' emitters at one V_BE below
+* their bases while their switch is off. Left floating, they rise until the switch below sees
+* 1.5 V at each clock crossing, and the operating point has no DC path to solve them.
+* The hold cascode's 50 uA also flows in B, and the replica stage's common resistor drops it.
+XMKP SHP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 50 uA
 XMKN SHN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMKDP SDP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMKDN SDN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMKDP SDP VGN GND GND sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u            $ 25 uA, half a unit
+XMKDN SDN VGN GND GND sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* SXP and SXN had no current in hold, and a start parked in hold put 1.53 V across the I_H dump cascode.
+XMKXP SXP VGN GND GND sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMKXN SXN VGN GND GND sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .ends clock_switch

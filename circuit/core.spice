@@ -4,6 +4,8 @@
 
 * FOLLOWERS
 * Two Nx=1 cells a side, so each carries 1 mA in fast mode and sits below the fT peak.
+* A cell peaks at 3.16 mA for 9 ps at the track edge after a full-scale step (ff_cold, fast),
+* just past the 3 mA per Nx=1 cell that the kit model is good for. The rail diodes see the same.
 XQF1P RP BP HP GND npn13G2
 XQF2P RP BP HP GND npn13G2
 XQF1N RN BN HN GND npn13G2

@@ -168,3 +168,86 @@ Review of the changed architecture
      - low
      - Counted in simulation. No row fails on it at typical.
      - track_bw, settling
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and run against independent decks. Each finding
+below has its fix and the test or run that covers it. Figures name their run and say schematic or
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The input stage's hv NMOS tails put about 100 fF on each emitter and bypassed R_D above
+       1 GHz: 9.4 dB of track peaking near 7 GHz at tt, and a step overshoot that set the worst
+       V_CE.
+     - high
+     - Two npn13G2 cells a side with 400 Ω rsil emitter resistors, in the main and the replica
+       pair, mirrored from a tail reference in the bias (about 8 fF a node). Peaking fell to
+       0.004 dB and the bandwidth to 8.1 GHz at tt (track_ac, extracted core).
+     - rows peaking (≤ 1 dB) and flatness (±0.5 dB at 1 GHz), track_ac at every corner
+   * - F2
+     - EN falling opened VCB's stiff path at once while the tails died within 2 ns, and the hold
+       cascode saw 1.85 V at tt and 1.90 V at ff_cold.
+     - high
+     - The stiff cascode-base paths stay on until a sense on the gate line shows the tails
+       below a tenth of their current. Then the gate lines are grounded and the tail reference
+       rests on a trickle-fed diode.
+     - the enable bench drops EN, holds it low, raises it and changes MODE, in both modes;
+       vce_enable (locked) at every corner
+   * - F3
+     - The follower V_CE dipped to 0.20 V at the track edge after a full-scale step, while the
+       row read only a static track.
+     - medium
+     - F1 removed the overshoot. The row reads the whole settle transient.
+     - row follower_headroom on settle.qf_vce_min_v, both modes, every corner
+   * - F4
+     - A deck that starts in hold with no .nodeset had no operating point (NaN).
+     - high
+     - Self-heating off in the cells that carry no current or a constant one (buffer-bias
+       diode, replicas, dummies, I_H dump), and a keep-alive on the I_H dump cascode's emitter.
+     - rows start (fit error ≤ 1 %FS) and vce_start, both modes and both EN levels at time
+       zero, every corner
+   * - F5
+     - The wake time was read from the supply current, and no figure followed a MODE change.
+     - medium
+     - Wake and mode-change times are read at the output from held samples (within 1 %FS of
+       a settled fit and staying there).
+     - rows wake (≤ 200 ns) and mode_change (≤ 50 ns), both modes, every corner
+   * - F6
+     - Follower and rail-diode cells carried 3.1 to 3.3 mA at a step's track edge.
+     - low
+     - After F1 the peak is 2.29 mA a cell at tt and 3.16 mA at ff_cold in fast mode, for
+       9 ps at one track edge (settle, schematic core, the input stage's own runs). The
+       excursion is stated beside the devices.
+     - settle prints follower_peak_ma and rail_peak_ma
+   * - F7
+     - hold_margin held at the sine's zero crossing, so B swung half its range.
+     - low
+     - The hold edge falls on the input's crest.
+     - row hold_margin
+   * - F8
+     - Mismatch reached only the feedthrough row.
+     - medium
+     - replica_drive and hold_margin run on the feedthrough bench's 8 samples, and a short
+       sfdr mismatch run was added.
+     - rows replica_drive, hold_margin (8 samples, every corner), sfdr_mismatch (3 samples, tt)
+   * - F9
+     - The pending list was not printed in CI.
+     - low
+     - make test prints signoff/pending after the sign-off run.
+     - CI log
+   * - F10
+     - DC gain spreads over corners because R_L is rppd and R_D rsil.
+     - low
+     - Reported over corners in the README. With the npn tails the gain spans 0.38 (ss_hot)
+       to 0.62 (ff_cold), function bench, schematic.
+     - function bench gain

@@ -127,3 +127,98 @@ second whole run then gave a floor of 78.4 dBc on the ideal sampler in low-power
 within 6 dB of the transistors' own figure. By hand on the floor deck, 3 ps gives 87 dBc,
 2 ps gives 101 dBc and 1 ps gives 122 dBc. The step is now 2 ps, which leaves the floor at
 least 18 dB under every low-power figure of that run.
+
+Input-stage tails of one cell
+-----------------------------
+
+The first npn13G2 tail was one cell at 1 mA a side. At ss it loaded E1 with 24 µS at
+E1 = 0.45 V and 1.06 mS at 0.35 V, near quasi-saturation, and added 15 fF. Two cells of
+0.5 mA a side, each with its own 400 Ω emitter resistor, give 1 µS and 67 µS there.
+
+Tail mismatch with self-heating off
+-----------------------------------
+
+With self-heating off in the new tails, main and replica tail currents came out 2.5 % apart at
+identical bias, and with it on they agreed to 1e-6. The cause was not found. Self-heating is
+left on in every tail cell.
+
+Tails waking late
+-----------------
+
+With 0.6 pF on VBT and 10 µm / 2 µm PMOS mirror gates, the tails came on about 15 ns after
+VGN, and the hold cascode reached 1.59 V in the enable bench at ff_cold while B was still near
+VCC. VBT lost its capacitor and the PMOS devices were made small, which gave 1.41 V there.
+
+Tails fully off with EN low
+---------------------------
+
+With no current at all in the tails, the input pair's emitters floated up to the input's peak
+less a leakage V_BE, and the tails saw 1.549 V at ff and 1.542 V at ss_hot in the enable bench.
+An EN-gated trickle kicked VBT to 1.4 V at EN rising (1.9 V on the input cascodes at ss_hot), and
+a constant trickle in the tails put 1.545 V on the input cascodes at ff_cold. VBT now rests on a
+four-unit NMOS diode fed by an always-on trickle of 0.15 to 0.35 µA once power-down is complete.
+
+HD3 deck of the input stage
+---------------------------
+
+ngspice read `$&tstop-$&tstart` as one variable name, and the slow thermal drift after the
+warm-up biased a rectangular window (-86.0 against -90.2 dBc at tt and 238 MHz). The window's
+length is now a deck parameter, and the record has a Hann taper.
+
+Cascode bases when EN falls
+---------------------------
+
+The first cut opened VCB's stiff path with EN, while its mirror still pulled current for a few
+nanoseconds, so VCB fell to 2.23 V at tt as B rose to VCC and the hold cascode saw 1.85 V
+(1.90 V at ff_cold). The stiff paths of VCB and VCT now stay on until a sense device on VGN
+shows the tails below about a tenth of their current. The sinks and the clamp let go one stage
+before the pull-ups, because in the other order VCB fell 0.12 V and the emitters followed
+(1.52 V). With a single inverter driving both ends, VCT rose to 3.28 V while only the top was on
+(1.91 V at ff_cold), hence the NAND and buffer stages. Tails left at a few percent pulled the
+cascode emitters down after VCB (1.57 V at ff_cold), so both gate lines are grounded once the
+stiff paths are off. The clamp's subthreshold current held VCB at 2.61 V in power-down
+(1.63 V at ff_cold), so it is switched off in power-down and the weak divider sits at
+0.82·VCC. A 10 µm VCB capacitor made VCB jump at the switch-over (1.59 V), so it stays 20 µm.
+
+Tail reference against the sequencing
+-------------------------------------
+
+The tail reference and the power-down sequence were first built apart. The reference cut its
+tails at once with EN while VCB still followed the slower gate line, which would have left B
+at VCC with VCB at its operating level. Its pull-up and its power-down diode now switch with the
+sequence (STIFFON and STIFFB), so the tails die with VGN as the VCB mirror does.
+
+Operating point of a start in hold
+----------------------------------
+
+A start with the clock parked in hold and no .nodeset gave NaN at tt from the self-heating model
+of the buffer-bias diode, and then of cells in the core that carry no current in hold. Self-heating
+is off in the buffer-bias diode, the replicas, the B' dummies and the I_H dump cascodes and their
+diodes. Magic's netlist drops instance parameters, so the named extraction now carries selft from
+the schematic too. The same start at tt then put 1.53 V across the I_H dump cascode, whose emitter
+had no current in hold. It now has a keep-alive of its own (25 µA), paid for by halving the dump
+cascodes' keep-alives.
+
+Probes on the extracted core
+----------------------------
+
+signoff keeps a device's name in the extraction only when it is alone on its three nets, and every
+probed follower and replica has a twin, so track_ac stopped on a missing vector. Reading the
+replica share from base-emitter voltages instead gave 2.6e-5 % against 0.0132 % from the
+currents, so it was dropped. tools/name_twins.py gives each twin a schematic name, and the
+configuration points the core's extracted key at that netlist.
+
+Core layout coupling
+--------------------
+
+In the first track order of the drawn core, the I_S switch node ran next to B in the middle
+channel, and B, B' and H ran out to the cell edge. BP coupled 1.86 fF into STP, and the extracted
+feedthrough with no mismatch was -66.5 dB instead of -102.7 dB. B and B' now run beside quiet
+nets and end at their last device, which removed the coupling and raised the bandwidth from 19.7
+to 22.0 GHz (first-cut input stage, tt).
+
+Pin labels
+----------
+
+The first layout put its labels on the text layer 63/0, and LVS found no ports. The labels are
+now on each metal's own pin-text layer (datatype 25), over the pin shapes.

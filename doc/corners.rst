@@ -1,0 +1,34 @@
+Corners
+=======
+
+The specification's corners are locked in its limits: tt, ss (slow and cold at 3.135 V), ss_hot
+(slow and hot at 3.135 V), ff (fast and hot at 3.465 V) and ff_cold (fast and cold at 3.465 V),
+each with transistors, resistors and capacitors moved together. The whole sign-off runs every
+row at each of them. The runs below add what those five do not cover, and none of them is part
+of CI.
+
+Input stage HD3
+---------------
+
+The input stage at full scale (0.6 Vppd), clock parked in track, third harmonic of the
+differential B voltage over a coherent window with a Hann taper (benches/input_hd3.sp, run with
+`make input-hd3`). Schematic, with the npn13G2 tails, `signoff sim` on the input stage's own
+branch before it was merged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 953 MHz
+     - 238 MHz
+   * - ff_cold
+     - -83.3 dBc
+     - -84.1 dBc
+   * - tt
+     - -111.4 dBc
+     - -90.2 dBc
+
+The ff_cold figures were also checked against a separate FFT in Python (-83.34 and -84.07 dBc).
+The tt figure at 953 MHz is far below the others, and we take it to be two terms cancelling,
+which was not confirmed. The review of the plan expected about -69 dBc at ff_cold for this
+degeneration.
