@@ -74,8 +74,8 @@ XMNCT VCTD STIFFON GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u 
 XCCT VCT GND cap_cmim w=20u l=20u
 
 * Buffer cascode base, one V_BE below VCC.
-* Self-heating is off in this diode. Its thermal model gave NaN in the operating point when the
-* deck started in hold with no starting guess, and its current is constant, as in the rail diodes.
+* Self-heating is off in this diode and in the tail reference's, as in every npn13G2 cell of
+* the macro. Its thermal model gave NaN in the operating point of a start in hold with no guess.
 XQBIAS VCC VCC VBC GND npn13G2 selft=0
 XMBC VBC VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 100 uA
 XCBC VBC GND cap_cmim w=20u l=20u
@@ -101,7 +101,7 @@ XMPT PTO PTC VCC VCC sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XRTO PTO VBT GND rppd w=1u l=29u             $ 7.5 kohm, the same for the PMOS output
 * VBT has no capacitor. The tails' signal currents cancel there, and 0.6 pF on VBT held the
 * tails off for 15 ns after VGN woke, while the cascodes saw B near VCC.
-XQTD VBT VBT ETD GND npn13G2                 $ one cell at a fifth of a tail cell's current
+XQTD VBT VBT ETD GND npn13G2 selft=0                 $ one cell at a fifth of a tail cell's current
 XRTD ETD GND GND rsil w=0.5u l=206u          $ 2.8 kohm, 0.25 V: the tails' 0.2 V plus the V_BE step of a fifth of their current
 * Once the stiff paths are off, the PMOS gate is pulled to VCC, and VBT rests on a small NMOS diode that a
 * trickle of a few hundred nA holds near 0.35 to 0.6 V. The tails then carry nA when hot and

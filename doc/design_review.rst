@@ -251,3 +251,56 @@ extracted.
      - Reported over corners in the README. With the npn tails the gain spans 0.38 (ss_hot)
        to 0.62 (ff_cold), function bench, schematic.
      - function bench gain
+
+Review of the changed input stage and power-down
+------------------------------------------------
+
+The changed plan (npn13G2 tails mirrored from a tail reference, and the sequenced power-down)
+was given with the specification and its netlists to an independent reviewer, who worked cases
+with hand-run operating points, AC sweeps and EN transients at single corners, with a static
+clock and no input tone. The reviewer did not run mismatch, a running clock, MODE changes or
+low-power mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - EN falling at 3.465 V with the clock parked in track: the hold switch Q_H1 reached
+       1.523 V at tt and 27 C, 1.540 V at ss and 85 C. Between the sinks' release and the
+       pull-ups' release, VCB rises to 3.01 V and the hold cascode's emitter follows it and
+       floats.
+     - high
+     - Not fixed in the circuit yet. The locked corners run the enable bench with the clock
+       running, where the worst is 1.438 V (ff); the parked-clock case is listed in
+       signoff/pending with its figure.
+     - enable (vce_enable) at every corner; the parked-clock case is open
+   * - V2
+     - The operating point failed with no .nodeset with EN low at 85 C, and with EN high at
+       3.465 V and a full-scale DC input, from the kit's thermal model at zero current. The
+       whole sign-off run of this version lost sfdr at ff_cold in fast mode to the same NaN.
+     - high
+     - Self-heating is off in every npn13G2 cell, with the reason beside each block's devices.
+     - rows start and vce_start at every corner, both modes and both EN levels; every bench
+   * - V3
+     - B' against B's hold level moves from +10 mV (tt) to -83 mV (ss, 85 C) and +71 mV (ff,
+       -40 C), because B' follows the tail reference (npn and rsil) while the hold step
+       follows an NMOS copy of IREF. The tail mirror spreads from -14 % to +11 %, partly from
+       base current.
+     - medium
+     - Not changed. The feedthrough row with 8 mismatch samples at every corner judges what
+       this does, and the spread of the hold level is the reason we keep replica_drive.
+     - feedthrough, replica_drive, hold_margin (8 samples, every corner)
+   * - V4
+     - With EN low, XMOFF still takes IREF's 100 µA to ground. If IREF came from VCC the
+       power-down current would be about 186 µA.
+     - low
+     - No change. IREF is the system's reference input, and the row counts the supply
+       current. The system must gate IREF to reach the power-down figure, which the README
+       states.
+     - power_down

@@ -222,3 +222,22 @@ Pin labels
 
 The first layout put its labels on the text layer 63/0, and LVS found no ports. The labels are
 now on each metal's own pin-text layer (datatype 25), over the pin shapes.
+
+Operating point NaN at ff_cold
+------------------------------
+
+The first whole sign-off run of the npn13G2 tails lost the fast-mode sfdr run at ff_cold to a
+failed operating point (the kit's thermal model received NaN, then 'Transient op failed'). The
+independent review had found the same at 85 C with EN low, and at 3.465 V with a full-scale DC
+input. Self-heating is now off in every npn13G2 cell, with the reason beside each block's devices,
+and the same operating point solves.
+
+Power-down trickle on the cascode emitters
+------------------------------------------
+
+To hold the hold, dump and I_H dump cascodes' emitters in power-down, a long NMOS (0.5 µm by
+200 µm) from each to ground was switched on once power-down was complete. Each drew several
+microamps, not one, so the supply current with EN low rose to 105 to 129 µA, and the enable
+bench printed V_CE figures of 13 to 16 V in the clock switch at tt and ff_cold, which we take to
+be a failed solution rather than a circuit state. The trickle was taken out, and the stress it
+was meant to remove is listed as open.
