@@ -15,7 +15,7 @@ followers' base-emitter junctions.
               │ replica pair ├────►│ replicas Q_R±: base B'∓, emit. H± │     └────────────┘
               └──────────────┘     │ track, hold and dump cascodes     │
                                    └──────────────▲────────────────────┘
- CLKP/CLKN ─50Ω────────────────────► clock_switch (CML pairs for I_S and I_H, MOS tails)
+ CLKP/CLKN ─50Ω────────────────────► clock_switch (CML pairs for I_S and I_H, MOS tails, keep-alives)
  IREF, MODE, EN ───────────────────► bias (mirrors, MODE halves, EN power-down, cascode bases)
 ```
 
@@ -31,13 +31,23 @@ signal through an equal junction and the follower's feedthrough cancels. In trac
 replica sits more than 0.3 V below conduction.
 
 The follower collectors share a rail one V_BE below VCC, fed by diode-connected npn13G2
-whose current is I_S in both phases. That keeps every follower near 0.5 V of V_CE. The
-emitters of the hold and dump cascodes carry a 50 µA keep-alive, so that no node between an
-off switch and an off cascode floats. Every current comes from IREF through MOS mirrors.
-MODE halves I_S and cuts the buffer current from 3 mA to 0.6 mA a side, through a gate line
-of its own. The input and hold cascodes' base VCB follows the load drop I_0·R_L, so their
-V_CE holds through a wake-up. EN low grounds the mirror gate line, and weak always-on
-dividers hold every cascode base so that no V_CE rises to VCC.
+whose current is I_S in both phases. That keeps every follower near 0.4 V of V_CE or more,
+track edges included. The emitters of the hold and dump cascodes carry a keep-alive (50 µA on
+the hold cascode, 25 µA on each dump), so that no node between an off switch and an off
+cascode floats. The input and replica pairs' tails are npn13G2 cells with rsil emitter
+resistors, mirrored from a tail reference, so their emitters carry about 8 fF and R_D sets
+the gain to well past 1 GHz. Every current comes from IREF through mirrors. MODE halves I_S
+and cuts the buffer current from 3 mA to 0.6 mA a side, through a gate line of its own. The
+input and hold cascodes' base VCB follows the load drop I_0·R_L, so their V_CE holds through
+a wake-up.
+
+When EN falls, IREF is shunted and every mirror decays. The stiff paths that set VCB and VCT
+stay on until a sense on the gate line shows the tails below a tenth of their current, so the
+cascode bases follow the dying load drop. Then the gate lines are grounded, the tail reference
+rests on a trickle-fed diode that holds the input pair's emitters down, and weak always-on
+dividers hold every cascode base so that no V_CE rises to VCC. When EN rises the stiff paths
+join at once. The macro reaches its operating point from either clock phase and either EN
+level with no starting guess.
 
 | Block | File | Current a side, fast | Current a side, low power |
 |---|---|---|---|
@@ -59,6 +69,25 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 | IREF | 100 µA into the pin |
 | MODE | 0 for 2 GS/s, VCC for 500 MS/s |
 | EN | VCC on, 0 off |
+
+## Drawn core
+
+layout/core.py draws circuit/core.spice with gdstk, from the kit's fixed npn13G2 cell and
+drawn 9.5 µm cap_cmim units, and `make layout` extracts it. The core is 125.0 × 70.8 µm. The
+hold capacitors are a 2 × 4 common-centroid array, each side's units on both diagonals. Above
+them each H track runs between grounded shields, and above that two rows of npn13G2 cells hold
+the P side on the left and the N side mirrored on the right, each replica beside its follower.
+HP and HN cross once at the axis, on Metal3 and Metal5 around the middle shield. The B, B', R and
+switch nets of the two sides have equal wiring capacitance, and HP and HN differ by 0.17 fF
+(39.20 against 39.03 fF).
+
+![core layout](doc/core_layout.png)
+
+signoff/core.toml holds the core alone to DRC, LVS and a feedthrough row with the extracted
+core in the macro. In signoff/cowhold.toml every bench simulates the extracted core. signoff
+keeps a device's name only when it is alone on its nets, so tools/name_twins.py gives each
+paired npn13G2 its schematic name and its self-heating setting back, and the configuration
+points the core's extracted key at that netlist.
 
 ## Results at typical
 
@@ -102,9 +131,12 @@ make layout       # draws the core, extracts it, and names its paired npn13G2
 make test         # the Python tests, the layout, then signoff run on both configurations
 ```
 
-`make corners` runs the whole sign-off with the corners and mismatch. `make im3-sweep` and
-`make datasheet` are not built yet and say so. CI runs `.ci/run`, which
-sets up a virtual environment and calls `make test`.
+`make corners` runs the whole sign-off with the corners and mismatch. Two make targets run
+outside CI and record their figures in doc/corners.rst: `make crossed` runs the short benches
+at four crossed corners, and `make input-hd3` runs the input stage's HD3 at ff_cold, both from
+tools/runs.toml. `make im3-sweep` and `make datasheet` are not built yet and say so. CI runs
+`.ci/run`, which sets up a virtual environment and calls `make test`. gdstk is the layout
+script's only package beyond numpy and scipy.
 
 ## Files
 
@@ -115,6 +147,6 @@ sets up a virtual environment and calls `make test`.
 | benches/ | plain ngspice decks, one a figure family; benches/vce_*.inc are written by tools/make_vce.py |
 | cowhold/ | Python: coherent FFT and SFDR (spectrum), sampling and sine fit (sampling), bench post-processing (post) |
 | signoff/ | the locked limits, the configurations of the whole macro (cowhold.toml) and of the drawn core (core.toml), and the pending list |
-| tools/ | generators of the V_CE includes and of the named core extraction |
-| doc/ | the design review table, the design failures met, and a picture of the core layout |
+| tools/ | generators of the V_CE includes and of the named core extraction, and the configuration of the runs outside CI |
+| doc/ | the design review table, the design failures met, the runs outside CI (corners.rst), and a picture of the core layout |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
