@@ -20,7 +20,7 @@ def test_vce_includes_match_the_circuit():
 def test_every_npn_pair_is_probed():
     generator = load_generator()
     found = generator.pairs(generator.subcircuits(ROOT / "circuit"))
-    instances = sum(line.split("$")[0].split()[-1].lower() == "npn13g2" for path in (ROOT / "circuit").glob("*.spice")
+    instances = sum(line.split("$")[0].split()[5].lower() == "npn13g2" for path in (ROOT / "circuit").glob("*.spice")
                     for line in path.read_text().split("\n") if line[:1] in "Xx" and len(line.split()) >= 6)
     assert instances > len(found) > 30
     assert ("xdut.hp", "xdut.stp") in found
