@@ -241,3 +241,16 @@ microamps, not one, so the supply current with EN low rose to 105 to 129 µA, an
 bench printed V_CE figures of 13 to 16 V in the clock switch at tt and ff_cold, which we take to
 be a failed solution rather than a circuit state. The trickle was taken out, and the stress it
 was meant to remove is listed as open.
+
+Operating point of mismatch samples at the cold corners
+-------------------------------------------------------
+
+The clean-clone run of commit 52fd4b7 lost 15 of the 80 feedthrough mismatch runs, all at ss and
+ff_cold in both modes, to 'Transient op failed, timestep too small', each time on another
+npn13G2. The first cut had lost none there. The starting guesses do not cause it: the same
+corners without any .nodeset lost 13 of 32 (`signoff sim` of feedthrough at ss and ff_cold),
+and raising the iteration limits and stepping counts lost all 16 at ff_cold. A bisection at
+ff_cold with 8 samples in both modes (`signoff sim` of feedthrough on scratch copies) points at
+the npn13G2 tails: with the first cut's NMOS tails and this version's bias, all 16 runs solved;
+with the npn tails and the first cut's power-down, 4 of 16 failed. The cause inside the tail
+stage is not found yet, and the feedthrough rows are not measured at those corners.

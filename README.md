@@ -65,7 +65,7 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 | VCC | 3.135 to 3.465 V |
 | INP, INN | common mode 1.65 V, full scale 0.6 Vppd, 50 Ω source per side |
 | CLKP, CLKN | CML, common mode 1.4 V, 0.5 V peak-to-peak per side, 50 Ω source, track while CLKP > CLKN |
-| OUTP, OUTN | gain 0.57 at tt, 0.48 to 0.72 over corners (function bench, schematic); common mode 0.96 V at tt (operating point, schematic); 200 fF load each |
+| OUTP, OUTN | gain 0.47 at tt, 0.38 to 0.62 over corners (function bench, extracted core); 200 fF load each |
 | IREF | 100 µA into the pin |
 | MODE | 0 for 2 GS/s, VCC for 500 MS/s |
 | EN | VCC on, 0 off |
@@ -89,34 +89,52 @@ keeps a device's name only when it is alone on its nets, so tools/name_twins.py 
 paired npn13G2 its schematic name and its self-heating setting back, and the configuration
 points the core's extracted key at that netlist.
 
-## Results at typical
+## Results
 
-All figures come from the schematic netlists in ngspice, with the kit's models, junction areas
-and estimated wire loads. Nothing is drawn or extracted yet. The tt column is the typical corner
-(3.3 V, 27 C) of the whole `signoff run` of signoff/cowhold.toml that `.ci/run` made on a clean
-clone of this version on 2026-12-20. The worst-corner column comes from the same run.
+Every figure below comes from ngspice with the kit's models and junction areas. The extracted
+columns are the whole `signoff run` of signoff/cowhold.toml that `.ci/run` made on a clean clone
+of commit 52fd4b7 on 2026-12-20, with the drawn core extracted (Magic, capacitance only) and the
+other blocks as schematics with estimated wire loads. The first-cut column is the worst corner of
+the clean-clone CI run of the first cut (every block a schematic, NMOS input tails). tt is
+3.3 V and 27 C.
 
-| Row | Limit | tt, fast | tt, low power | Worst corner |
-|---|---|---|---|---|
-| Function, fit error | ≤ 1 %FS | 0.024 %FS | 0.033 %FS | 0.047 %FS (ss_hot, low power) |
-| Track bandwidth | ≥ 3 GHz | 24.1 GHz | | 19.2 GHz (ss_hot) |
-| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 73.3 dBc | 78.3 dBc | 68.4 dBc fast, 72.8 dBc low power (ss_hot) |
-| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | -57.7 dB | -57.6 dB | -57.1 dB (ss_hot, low power, sample 4) |
-| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.030 mV | 0.079 mV | 0.116 mV (ss_hot, low power) |
-| Power | ≤ 125 mW, ≤ 36 mW | 59.0 mW | 34.9 mW | typical only |
-| Largest npn13G2 V_CE, every bench | ≤ 1.5 V | 1.42 V (enable) | 1.38 V (settle) | 1.480 V (settle, ff_cold, low power) |
-| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.15 mV | | 0.21 mV (ss) |
-| Replica leakage in track | ≤ 0.1 % | 0.013 % | | 0.016 % (ss) |
-| Follower V_CE in track | ≥ 0.35 V | 0.48 V | | 0.40 V (ff_cold) |
-| Hold margin of the followers | ≥ 0.3 V | 0.47 V | 0.47 V | 0.40 V (ff_cold, low power) |
-| B' against B in hold at 1 GHz | ≤ 2 % | 0.054 % | 0.053 % | 0.14 % (ss_hot) |
-| SFDR floor of the deck on an ideal sampler | ≥ 75 dBc | 98.2 dBc | 100.8 dBc | tt only |
-| Supply current with EN low | ≤ 100 µA | 71.9 µA | | 89.0 µA (ff) |
-| Wake time | ≤ 200 ns | 51.3 ns | | 58.8 ns (ss) |
+| Row | Limit | tt, fast | tt, low power | Worst corner, extracted core | First cut, schematic, worst |
+|---|---|---|---|---|---|
+| Function, fit error | ≤ 1 %FS | 0.0049 %FS | 0.0021 %FS | 0.0070 %FS (ff_cold, fast) | 0.047 %FS |
+| Track bandwidth | ≥ 3 GHz | 8.18 GHz | | 6.38 GHz (ss_hot) | 19.2 GHz, with 9.4 dB of peaking |
+| Track peaking, 10 MHz to 40 GHz | ≤ 1 dB (project) | 0.00 dB | | 0.042 dB (ff) | 9.4 dB (review) |
+| Gain at 1 GHz against 10 MHz | ±0.5 dB (project) | -0.001 dB | | -0.027 dB (ss) | +1.8 dB (review) |
+| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 79.3 dBc | 89.9 dBc | 75.6 dBc fast (ss_hot), 84.5 dBc low power (ff_cold) | 68.4, 72.8 dBc |
+| Sampled SFDR in 3 mismatch samples, fast | ≥ 48 dBc (project) | 74.1 dBc worst | | tt only | |
+| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | -62.3 dB | -62.2 dB | -60.4 dB (ss_hot), with 15 of 80 runs at ss and ff_cold unmeasured (no operating point) | -57.1 dB |
+| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.011 mV | 0.027 mV | 0.051 mV (ss_hot, low power) | 0.116 mV |
+| Power | ≤ 125 mW, ≤ 36 mW | 59.5 mW | 35.4 mW | typical only | 59.0, 34.9 mW |
+| Largest npn13G2 V_CE, enable bench | ≤ 1.5 V | 1.377 V | 1.349 V | 1.491 V (ff_cold, fast, hold cascode as EN falls) | 1.46 V (EN never fell) |
+| Largest npn13G2 V_CE, other locked benches | ≤ 1.5 V | 1.186 V | 1.181 V | 1.276 V (feedthrough, ss) | 1.480 V |
+| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.401 V | 0.433 V | 0.382 V (ff_cold, fast) | 0.20 V (review) |
+| Hold margin, held at the crest, 8 samples | ≥ 0.3 V (project) | | | 0.360 V (ff_cold, low power) | 0.32 V (review) |
+| B' against B in hold, 8 samples | ≤ 2 % (project) | | | 1.76 % (ss_hot, low power) | 1.49 % at tt |
+| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.072 mV | | 0.106 mV (ss) | 0.21 mV |
+| Supply current with EN low | ≤ 100 µA (project) | 76.1 µA | 75.3 µA | 89.4 µA (ff, fast) | 89.0 µA |
+| Wake, EN rising to held samples within 1 %FS | ≤ 200 ns (project) | 33.4 ns | 18.7 ns | 37.9 ns (ss_hot, fast) | 58.8 ns from the supply current |
+| Mode change, to held samples within 1 %FS | ≤ 50 ns (project) | 0.45 ns | 0.70 ns | 13.9 ns (ss_hot, fast) | not measured |
+| Start with no starting guess, clock in hold | ≤ 1 %FS (project) | 0.0016 %FS | 0.0016 %FS | open, see below | NaN at tt |
 
-The model's IM3 agreement and the im3 bench are not built yet, and neither is the drawn core, so
-the track bandwidth is the schematic's. The noise estimate from .noise comes with the model.
-signoff/pending lists these and every other open item.
+The DC gain from INP/INN to OUTP/OUTN is 0.468 at tt and spans 0.382 (ss_hot) to 0.616 (ff_cold),
+because R_L is rppd and R_D is rsil (function bench, same run).
+
+Some margins asked for in this version are not had yet:
+- The enable bench reaches 1.491 V at ff_cold in fast mode, against the 1.45 V margin, on the
+  hold cascode as EN falls. A start with EN low at time zero reaches 1.538 V at ff on the I_H dump
+  cascode while waking, and one start (ss_hot, low power, EN low) has no operating point.
+- Low-power power is 35.4 mW at tt, under the 36 mW limit but not under the 34.2 mW margin. The
+  tail reference and the I_H dump keep-alive added about 0.2 mA, and the savings left (the stiff
+  VCT and VCB paths) would trade the cascode bases' stiffness against base current.
+- In mismatch at the cold corners (ss and ff_cold), 15 of the 40 feedthrough runs found no
+  operating point in that run, so the feedthrough rows are not measured there.
+
+signoff/pending lists these and every other open item, with the model, the im3 bench, im3-sweep
+and the datasheet, which are not built yet.
 
 ## Setting up and running
 
