@@ -126,7 +126,7 @@ because R_L is rppd and R_D is rsil (function bench, same run).
 Some margins asked for in this version are not had yet:
 - The enable bench reaches 1.491 V at ff_cold in fast mode, against the 1.45 V margin, on the
   hold cascode as EN falls. A start with EN low at time zero reaches 1.538 V at ff on the I_H dump
-  cascode while waking, and one start (ss_hot, low power, EN low) has no operating point.
+  cascode while waking, and 9 of the 20 start runs had no operating point in the clean-clone run.
 - Low-power power is 35.4 mW at tt, under the 36 mW limit but not under the 34.2 mW margin. The
   tail reference and the I_H dump keep-alive added about 0.2 mA, and the savings left (the stiff
   VCT and VCB paths) would trade the cascode bases' stiffness against base current.
