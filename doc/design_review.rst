@@ -192,7 +192,10 @@ extracted.
      - high
      - Two npn13G2 cells a side with 400 Ω rsil emitter resistors, in the main and the replica
        pair, mirrored from a tail reference in the bias (about 8 fF a node). Peaking fell to
-       0.004 dB and the bandwidth to 8.1 GHz at tt (track_ac, extracted core).
+       0.004 dB and the bandwidth to 8.1 GHz at tt (`signoff sim` of track_ac, extracted core).
+       In the clean-clone run of 52fd4b7 the worst peaking is 0.042 dB (ff) and the lowest
+       bandwidth 6.38 GHz (ss_hot), extracted core. The npn tails are also where the
+       operating-point failures of cold mismatch samples point (doc/failures.rst), still open.
      - rows peaking (≤ 1 dB) and flatness (±0.5 dB at 1 GHz), track_ac at every corner
    * - F2
      - EN falling opened VCB's stiff path at once while the tails died within 2 ns, and the hold
@@ -249,7 +252,7 @@ extracted.
      - DC gain spreads over corners because R_L is rppd and R_D rsil.
      - low
      - Reported over corners in the README. With the npn tails the gain spans 0.38 (ss_hot)
-       to 0.62 (ff_cold), function bench, schematic.
+       to 0.62 (ff_cold), function bench, clean-clone run of 52fd4b7, extracted core.
      - function bench gain
 
 Review of the changed input stage and power-down
@@ -277,7 +280,8 @@ low-power mode.
        floats.
      - high
      - Not fixed in the circuit yet. The locked corners run the enable bench with the clock
-       running, where the worst is 1.438 V (ff); the parked-clock case is listed in
+       running, where the worst is 1.491 V (ff_cold, fast, clean-clone run of 52fd4b7,
+       extracted core); the parked-clock case is listed in
        signoff/pending with its figure.
      - enable (vce_enable) at every corner; the parked-clock case is open
    * - V2
