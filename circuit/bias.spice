@@ -113,5 +113,9 @@ XMTRU PTC STIFFON VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u p
 XMTK VBT GND VCC VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ long, for 0.15 to 0.35 uA
 XMTRS VBT STIFFB DTK GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTH DTK DTK GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ wide, for a low V_GS at a trickle
+* While the tails run, the diode's drain is grounded. Left to the leakage of the open switch above
+* it, the node had no DC path, and the operating point failed in half of the mismatch runs at ss
+* and ff_cold.
+XMTG DTK STIFFON GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias

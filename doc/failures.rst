@@ -254,3 +254,13 @@ ff_cold with 8 samples in both modes (`signoff sim` of feedthrough on scratch co
 the npn13G2 tails: with the first cut's NMOS tails and this version's bias, all 16 runs solved;
 with the npn tails and the first cut's power-down, 4 of 16 failed. The cause inside the tail
 stage is not found yet, and the feedthrough rows are not measured at those corners.
+
+Found in the next session: the trickle diode of the tail reference (XMTH, from the power-down
+work that came with the npn tails) had a drain node with no DC path while EN was high, since the
+switch above it is open then. At -40 C only the leakage of that open switch set the node. In a
+hand-run operating point of one failing sample (ff_cold, fast mode, sample 2), a 1 TΩ resistor on
+that node alone let all 32 failing and passing runs at ss and ff_cold solve, where one on the
+NAND's stack node did not. The fix is in the circuit: an NMOS grounds the diode's drain while the
+tails run. After it, `signoff sim` of feedthrough at ss and ff_cold, 8 samples, both modes,
+solved all 32 runs (worst feedthrough -58.5 dB at ss in low power), and the start bench solved at
+ss_hot and ff, where it had failed before.
