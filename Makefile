@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= 8
 CONFIG := signoff/cowhold.toml
-BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable start
+BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable start park
 NAMED := build/extracted/core_named.spice
 
 .PHONY: typical corners layout crossed input-hd3 im3-sweep datasheet test pytest vce $(BENCHES)
@@ -45,7 +45,7 @@ test: pytest benches/vce_max.inc layout
 # Each block's shortest benches at the crossed corners, and the input stage's HD3 at ff_cold.
 RUNS := tools/runs.toml
 CROSSED := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
-SHORT := function track_ac settle feedthrough enable start
+SHORT := function track_ac settle feedthrough enable start park
 
 crossed: benches/vce_max.inc $(NAMED)
 	mkdir -p build/crossed

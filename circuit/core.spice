@@ -61,9 +61,11 @@ XQCD1P RP VCT SDP GND npn13G2 selft=0                $ I_S in hold
 XQCD2P RP VCT SDP GND npn13G2 selft=0
 XQCD1N RN VCT SDN GND npn13G2 selft=0
 XQCD2N RN VCT SDN GND npn13G2 selft=0
-* I_H in track goes to its own diode, not to the rail.
-XQCXP XDP VCT SXP GND npn13G2 selft=0
-XQCXN XDN VCT SXN GND npn13G2 selft=0
+* I_H in track goes to its own diode, not to the rail. Based on VCB like the hold cascode, so
+* the two I_H switches see the same collector level. On VCT it held 1.15 V in steady track at ff,
+* and a start with EN low put 1.54 V across it while the diode above was still near VCC.
+XQCXP XDP VCB SXP GND npn13G2 selft=0
+XQCXN XDN VCB SXN GND npn13G2 selft=0
 XQXDP VCC VCC XDP GND npn13G2 selft=0
 XQXDN VCC VCC XDN GND npn13G2 selft=0
 

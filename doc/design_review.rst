@@ -217,6 +217,10 @@ extracted.
      - high
      - Self-heating off in the cells that carry no current or a constant one (buffer-bias
        diode, replicas, dummies, I_H dump), and a keep-alive on the I_H dump cascode's emitter.
+       Then self-heating off in every cell, the tail reference's trickle diode grounded while
+       the tails run (its drain had no DC path, and half the mismatch runs at ss and ff_cold
+       had no operating point), and the I_H dump cascode based on VCB, not VCT (a start with EN
+       low put 1.54 V across it at ff).
      - rows start (fit error ≤ 1 %FS) and vce_start, both modes and both EN levels at time
        zero, every corner
    * - F5
@@ -279,11 +283,16 @@ low-power mode.
        pull-ups' release, VCB rises to 3.01 V and the hold cascode's emitter follows it and
        floats.
      - high
-     - Not fixed in the circuit yet. The locked corners run the enable bench with the clock
-       running, where the worst is 1.491 V (ff_cold, fast, clean-clone run of 52fd4b7,
-       extracted core); the parked-clock case is listed in
-       signoff/pending with its figure.
-     - enable (vce_enable) at every corner; the parked-clock case is open
+     - A park bench (benches/park.sp) now drops EN and raises it again with the clock parked
+       in track or in hold, and the project row vce_park (at most 1.5 V) runs it at every
+       corner, both modes and both clock states. With the I_H dump cascode moved onto VCB,
+       `signoff sim` of park on the extracted core gave 1.457 V at worst over the locked
+       corners (ff_cold, on the replica cascodes), and at the review's own conditions, run
+       as tt and ss_hot at 3.465 V: 1.420 V on the hold switch at tt with the clock parked in
+       track, and 1.457 V at ss_hot (on the input pair). These runs did not show which change
+       since the review lowered the hold switch's figure; the review's hand-run decks were
+       not rerun.
+     - park (vce_park) at every corner, both modes, clock parked in track and in hold
    * - V2
      - The operating point failed with no .nodeset with EN low at 85 C, and with EN high at
        3.465 V and a full-scale DC input, from the kit's thermal model at zero current. The

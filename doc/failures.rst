@@ -264,3 +264,15 @@ NAND's stack node did not. The fix is in the circuit: an NMOS grounds the diode'
 tails run. After it, `signoff sim` of feedthrough at ss and ff_cold, 8 samples, both modes,
 solved all 32 runs (worst feedthrough -58.5 dB at ss in low power), and the start bench solved at
 ss_hot and ff, where it had failed before.
+
+I_H dump cascode on VCT
+-----------------------
+
+The cascode that takes I_H to its own diode in track was based on VCT, like the track and dump
+cascodes. Its collector sits one V_BE below VCC, so it held 1.15 V in steady track at ff, and a
+start with EN low at time zero put 1.538 V across it at ff while the diode above was still near
+VCC and the first hold phases pulled its emitter down (`signoff sim` of start, extracted core,
+after the operating-point fix). It is now based on VCB, like the hold cascode, so the two I_H
+switches see the same collector level. The same run then gave 1.487 V at worst, at ff in low
+power, on the I_H dump switch below it. The drawn core's base wire moved to the VCB track.
+

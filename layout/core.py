@@ -76,7 +76,7 @@ DEVICES = [
     ("XQCD2", "B", 3, "R", "VCT", "SD", "up"),
     ("XQFC1", "B", 4, "VCC", "VCC", "R", "down"),
     ("XQFC2", "B", 5, "VCC", "VCC", "R", "down"),
-    ("XQCX", "B", 6, "XD", "VCT", "SX", "up"),
+    ("XQCX", "B", 6, "XD", "VCB", "SX", "up"),
     ("XQXD", "B", 7, "VCC", "VCC", "XD", "down"),
 ]
 
