@@ -276,3 +276,14 @@ after the operating-point fix). It is now based on VCB, like the hold cascode, s
 switches see the same collector level. The same run then gave 1.487 V at worst, at ff in low
 power, on the I_H dump switch below it. The drawn core's base wire moved to the VCB track.
 
+
+Low-power supply margin from the cascode-base paths
+---------------------------------------------------
+
+To bring the low-power supply to the 34.2 mW margin at tt, the VCB path was run at half its
+current (resistors doubled, switch and mirror halved) and the VCT divider at half its current,
+which saved 1.27 mW in a hand-run operating point at tt with VCB and VCT within 3 mV of before.
+The weaker VCB pull-up then lost more ground to the wake-up clamp: `signoff sim` of enable and
+start on the extracted core gave 1.549 V (enable, ff_cold, fast) and 1.541 V (start, ff_cold,
+EN low at time zero) on the hold cascode, past the 1.5 V limit, against 1.498 V before. The
+change was taken back, and the low-power margin stays unmet (attempt 1).
