@@ -44,12 +44,12 @@ test: pytest benches/vce_max.inc layout
 # OUTSIDE CI
 # Each block's shortest benches at the crossed corners, and the input stage's HD3 at ff_cold.
 RUNS := tools/runs.toml
-CROSSED := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
+CROSSED := ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow
 SHORT := function track_ac settle feedthrough enable start park
 
 crossed: benches/vce_max.inc $(NAMED)
-	mkdir -p build/crossed
-	for corner in $(CROSSED); do signoff sim $(RUNS) $(SHORT) --corner $$corner --samples 0 -j $(JOBS) --out build/crossed/$$corner 2>&1 | tee build/crossed/$$corner.log; done
+	mkdir -p build
+	signoff sim $(RUNS) $(SHORT) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed 2>&1 | tee build/crossed.log
 
 input-hd3: benches/vce_max.inc $(NAMED)
 	signoff sim $(RUNS) input_hd3 --corner ff_cold -j $(JOBS)

@@ -103,12 +103,14 @@ XRTO PTO VBT GND rppd w=1u l=29u             $ 7.5 kohm, the same for the PMOS o
 * tails off for 15 ns after VGN woke, while the cascodes saw B near VCC.
 XQTD VBT VBT ETD GND npn13G2 selft=0                 $ one cell at a fifth of a tail cell's current
 XRTD ETD GND GND rsil w=0.5u l=206u          $ 2.8 kohm, 0.25 V: the tails' 0.2 V plus the V_BE step of a fifth of their current
-* Once the stiff paths are off, the PMOS gate is pulled to VCC, and VBT rests on a small NMOS diode that a
-* trickle of a few hundred nA holds near 0.35 to 0.6 V. The tails then carry nA when hot and
-* almost nothing when cold. With no tail current at all the input pair's emitters float up to
-* the input's peak less a leakage V_BE, and the tails saw 1.55 V of V_CE at ff and ss_hot. A
-* constant trickle in the tails instead puts 1.55 V on the input cascodes at ff_cold.
-XMTRU PTC STIFFON VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Once the stiff paths are off, VBT rests on a small NMOS diode that a trickle of a few hundred
+* nA holds near 0.2 to 0.6 V. The tails then carry nA when hot and almost nothing when cold.
+* The PMOS gate is left to float up to a few hundred mV below VCC, where the copy's leakage
+* holds it. Pulled all the way to VCC, it took the copy 8 ns after VGN woke to bring it back
+* down a threshold, and the tails woke late while the VCB mirror ran ahead.
+* With no tail current at all the input pair's emitters float up to the input's peak less a
+* leakage V_BE, and the tails saw 1.55 V of V_CE at ff and ss_hot. A constant trickle in the
+* tails instead puts 1.55 V on the input cascodes at ff_cold.
 * The trickle source is always on. Gated by EN, its channel charge kicked VBT to 1.4 V.
 XMTK VBT GND VCC VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ long, for 0.15 to 0.35 uA
 XMTRS VBT STIFFB DTK GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

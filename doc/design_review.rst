@@ -203,7 +203,9 @@ extracted.
      - high
      - The stiff cascode-base paths stay on until a sense on the gate line shows the tails
        below a tenth of their current. Then the gate lines are grounded and the tail reference
-       rests on a trickle-fed diode.
+       rests on a trickle-fed diode. Its PMOS gate is no longer pulled to VCC in power-down:
+       that left the tails waking about 8 ns after the VCB mirror, and the enable run at
+       ss_hot in low power stopped on a timestep with the followers saturated.
      - the enable bench drops EN, holds it low, raises it and changes MODE, in both modes;
        vce_enable (locked) at every corner
    * - F3

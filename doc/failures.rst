@@ -287,3 +287,30 @@ The weaker VCB pull-up then lost more ground to the wake-up clamp: `signoff sim`
 start on the extracted core gave 1.549 V (enable, ff_cold, fast) and 1.541 V (start, ff_cold,
 EN low at time zero) on the hold cascode, past the 1.5 V limit, against 1.498 V before. The
 change was taken back, and the low-power margin stays unmet (attempt 1).
+
+Tails waking late: the enable bench stopped at ss_hot
+-----------------------------------------------------
+
+The whole `signoff run` of commit 3167ca3 (extracted core) lost the enable run at ss_hot in low
+power: 'Timestep too small' at 65 ns, the first hold edge 15 ns after EN rose, on a follower.
+The same deck with a 5 ps step limit, with rshunt, or with tighter tolerances stopped at the
+same point (hand-run decks). The node voltages showed why the step was hard: B still sat at VCC
+while the rail was one V_BE below it, so the followers were saturated. The tails had not woken.
+In power-down a PMOS pulled the tail reference's PMOS gate to VCC, and on waking the NMOS copy
+had to bring it back down a threshold, which it barely does below its own threshold; its gate
+charge even pushed that gate 0.1 V above VCC as VGN rose. So the tails woke about 8 ns after the
+VCB mirror.
+
+Three changes were tried on hand-run enable decks at ss_hot (low power) and ff_cold (fast):
+
+- A wake kick, a long NMOS drawing about 10 µA from the copy's drain while EN was high and the
+  gate-line sense still read the tails off: ss_hot passed, but at ff_cold the tails came on
+  while VCB was still in its wake dip, and the input cascodes reached 1.519 V (`signoff sim` of
+  enable at every corner). Its 20 µm² gate also slowed the sense in power-down. A weaker kick
+  gave 1.500 V there, and the kick with its devices swapped 1.562 V.
+- A kick with no current limit overshot the tail current by 27 % and dropped it again when the
+  sense tripped.
+- No pull-up at all: the PMOS gate is left a few hundred mV below VCC, held by the copy's
+  leakage. ss_hot passed its first hold edge (1.358 V), and ff_cold gave 1.485 V against 1.499 V
+  before. This is the change kept. The tails still wake a few ns after the VCB mirror, so the
+  wake stress is lower but not gone.
