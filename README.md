@@ -34,7 +34,9 @@ The follower collectors share a rail one V_BE below VCC, fed by diode-connected 
 whose current is I_S in both phases. That keeps every follower near 0.4 V of V_CE or more,
 track edges included. The emitters of the hold and dump cascodes carry a keep-alive (50 µA on
 the hold cascode, 25 µA on each dump), so that no node between an off switch and an off
-cascode floats. The input and replica pairs' tails are npn13G2 cells with rsil emitter
+cascode floats. The hold cascode and the cascode that takes I_H to its own diode in track are
+both based on VCB, so the two I_H switches see the same collector level; the track and dump
+cascodes are based on VCT. The input and replica pairs' tails are npn13G2 cells with rsil emitter
 resistors, mirrored from a tail reference, so their emitters carry about 8 fF and R_D sets
 the gain to well past 1 GHz. Every current comes from IREF through mirrors. MODE halves I_S
 and cuts the buffer current from 3 mA to 0.6 mA a side, through a gate line of its own. The
