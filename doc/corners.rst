@@ -39,25 +39,88 @@ Crossed corners
 tools/runs.toml adds four crossings: ss_cold_high (ss, 3.465 V, -40 C), ff_hot_low (ff, 3.135 V,
 85 C), ss_passives_fast (ss transistors with bcs resistors and capacitors, 3.135 V, -40 C) and
 ff_passives_slow (ff transistors with wcs resistors and capacitors, 3.465 V, -40 C). `make
-crossed` runs function, track_ac, settle, feedthrough, enable and start at each of them, with no
-mismatch. In this version only part of ss_cold_high finished before the run was stopped, on the
-extracted core (`signoff sim` of commit 8b8c8bf):
+crossed` runs function, track_ac, settle, feedthrough, enable, start and park at each of them,
+once, with no mismatch; the feedthrough rows are mismatch rows, so their bench ran in fast mode
+only and its rows were not judged. The figures below are from `signoff sim` of tools/runs.toml
+with those seven benches at the four corners, on the extracted core of commit 8972123 (the
+working tree of 5386c3d with a README change), while the clean-clone CI run of the same commit
+shared the machine. Each cell gives fast mode, then low power.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench at ss_cold_high
-     - Fast mode
-     - Low power
-   * - function, fit error and largest V_CE
-     - 0.0051 %FS, 1.283 V
-     - 0.0022 %FS, 1.279 V
-   * - settle, error, follower V_CE and largest V_CE
-     - 0.012 mV, 0.432 V, 1.286 V
-     - 0.031 mV, 0.468 V, 1.281 V
-   * - track_ac, bandwidth, peaking, flatness, largest V_CE
-     - 6.71 GHz, 0 dB, -0.024 dB, 1.271 V
-     -
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_passives_fast
+     - ff_passives_slow
+   * - function, fit error (%FS)
+     - 0.0051, 0.0022
+     - 0.0067, 0.0023
+     - 0.0113, 0.0057
+     - 0.0041, 0.0017
+   * - track_ac, bandwidth (GHz), peaking (dB), flatness (dB), fast only
+     - 6.71, 0, -0.024
+     - 9.66, 0.021, 0.007
+     - 7.56, 0, -0.023
+     - 9.25, 0.007, 0.004
+   * - settle, error (mV)
+     - 0.012, 0.030
+     - 0.008, 0.023
+     - 0.015, 0.040
+     - 0.004, 0.009
+   * - settle, smallest follower V_CE (V), project row at least 0.35
+     - 0.432, 0.468
+     - 0.365, 0.393
+     - **0.267, 0.303**
+     - 0.526, 0.554
+   * - feedthrough, no mismatch, fast only (dB), hold margin (V)
+     - -99.4, 0.485
+     - -90.4, 0.458
+     - -79.2, 0.368
+     - -83.8, 0.516
+   * - enable, largest V_CE (V), limit 1.5
+     - **1.518, 1.518**
+     - 1.378, 1.377
+     - 1.352, 1.360
+     - 1.492, 1.481
+   * - enable, supply current with EN low (µA), wake (ns)
+     - 72.1, 71.6; 28.4, 18.7
+     - 81.2, 79.9; 32.0, 20.7
+     - 79.5, 78.9; 24.0, 24.7
+     - 72.9, 72.4; 28.4, 18.7
+   * - start, fit error (%FS), worst of EN high and low at time zero
+     - 0.0017, 0.0017
+     - 0.0028, 0.0016
+     - 0.0059, 0.0051
+     - 0.0012, 0.0013
+   * - start, largest V_CE (V), worst of both EN levels
+     - 1.469, 1.465
+     - 1.343, 1.341
+     - 1.373, 1.354
+     - 1.490, 1.460
+   * - park, largest V_CE (V), worst of both clock states
+     - 1.459, 1.457
+     - 1.382, 1.380
+     - 1.333, 1.323
+     - 1.451, 1.452
+   * - largest V_CE of function, track_ac, settle and feedthrough (V)
+     - 1.288
+     - 1.134
+     - 1.329
+     - 1.220
 
-Nothing failed in what ran. The feedthrough, enable and start benches at ss_cold_high, and every
-bench at the other three crossings, were not run.
+Two cases fail at the crossings, and both are listed in signoff/pending with their figures:
+
+- ss_cold_high, enable: 1.518 V in both modes on the I_H dump switch (Q_H2 of each side) while
+  the macro wakes, past the 1.5 V limit of vce_enable. Moving the I_H dump cascode from VCT onto
+  VCB, to cure a start at ff, raised that switch's collector by the difference of the two
+  bases; this crossing was not run before that change, so its figure then is not known.
+- ss_passives_fast, settle: the follower V_CE dips to 0.267 V (fast) and 0.303 V (low power) at
+  the track edge after a full-scale step, under the 0.35 V of the project row
+  follower_headroom. We take the cause to be slow transistors' larger V_BE against the low
+  resistors' smaller I·R_L, which leaves less room between B and the rail; that was not
+  checked node by node. Settling itself stays at 0.015 mV.
+
+Everything else met its row at every crossing. sfdr, droop, feedthrough in mismatch and in
+low power, and the im3 bench (not built) were not run at the crossings.
