@@ -222,7 +222,9 @@ extracted.
        Then self-heating off in every cell, the tail reference's trickle diode grounded while
        the tails run (its drain had no DC path, and half the mismatch runs at ss and ff_cold
        had no operating point), and the I_H dump cascode based on VCB, not VCT (a start with EN
-       low put 1.54 V across it at ff).
+       low put 1.54 V across it at ff). With the tail reference's PMOS gate no longer pulled
+       to VCC in power-down, a start at ss_hot with EN low at time zero had no operating point
+       again (clean-clone run of commit 8972123); it is open in signoff/pending.
      - rows start (fit error ≤ 1 %FS) and vce_start, both modes and both EN levels at time
        zero, every corner
    * - F5
@@ -288,7 +290,8 @@ low-power mode.
      - A park bench (benches/park.sp) now drops EN and raises it again with the clock parked
        in track or in hold, and the project row vce_park (at most 1.5 V) runs it at every
        corner, both modes and both clock states. With the I_H dump cascode moved onto VCB,
-       `signoff sim` of park on the extracted core gave 1.457 V at worst over the locked
+       `signoff sim` of park on the extracted core of commit 3167ca3 (before the tail
+       reference's power-down pull-up was removed) gave 1.457 V at worst over the locked
        corners (ff_cold, on the replica cascodes), and at the review's own conditions, run
        as tt and ss_hot at 3.465 V: 1.420 V on the hold switch at tt with the clock parked in
        track, and 1.457 V at ss_hot (on the input pair). These runs did not show which change

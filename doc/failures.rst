@@ -314,3 +314,13 @@ Three changes were tried on hand-run enable decks at ss_hot (low power) and ff_c
   leakage. ss_hot passed its first hold edge (1.358 V), and ff_cold gave 1.485 V against 1.499 V
   before. This is the change kept. The tails still wake a few ns after the VCB mirror, so the
   wake stress is lower but not gone.
+
+No pull-up, no DC path with EN low
+----------------------------------
+
+With the tail reference's PMOS gate no longer pulled to VCC in power-down, the clean-clone run of
+commit 8972123 lost the start with EN low at time zero at ss_hot in fast mode: 'Transient op
+failed' on an input tail. With VGN grounded and the copy off, that gate is held only by
+leakage, as the trickle diode's drain was before. The run was stopped there, and the start rows
+are open. A weak always-on sink on the copy's drain (a long NMOS, like the VBT trickle) would
+give the node a path and keep the gate near its threshold; it has not been run.

@@ -49,7 +49,8 @@ cascode bases follow the dying load drop. Then the gate lines are grounded, the 
 rests on a trickle-fed diode that holds the input pair's emitters down, and weak always-on
 dividers hold every cascode base so that no V_CE rises to VCC. When EN rises the stiff paths
 join at once. The macro reaches its operating point from either clock phase and either EN
-level with no starting guess.
+level with no starting guess, except at ss_hot with EN low at time zero, which is open (the
+tail reference's PMOS gate has no DC path while EN is low).
 
 | Block | File | Current a side, fast | Current a side, low power |
 |---|---|---|---|
@@ -93,47 +94,59 @@ points the core's extracted key at that netlist.
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models and junction areas. The extracted
-columns are the whole `signoff run` of signoff/cowhold.toml that `.ci/run` made on a clean clone
-of commit 52fd4b7 on 2026-12-20, with the drawn core extracted (Magic, capacitance only) and the
-other blocks as schematics with estimated wire loads. The first-cut column is the worst corner of
-the clean-clone CI run of the first cut (every block a schematic, NMOS input tails). tt is
-3.3 V and 27 C.
+Every figure below comes from ngspice with the kit's models and junction areas, with the drawn
+core extracted (Magic, capacitance only) and the other blocks as schematics. Two runs made them,
+both on 2026-12-20:
 
-| Row | Limit | tt, fast | tt, low power | Worst corner, extracted core | First cut, schematic, worst |
-|---|---|---|---|---|---|
-| Function, fit error | ≤ 1 %FS | 0.0049 %FS | 0.0021 %FS | 0.0070 %FS (ff_cold, fast) | 0.047 %FS |
-| Track bandwidth | ≥ 3 GHz | 8.18 GHz | | 6.38 GHz (ss_hot) | 19.2 GHz, with 9.4 dB of peaking |
-| Track peaking, 10 MHz to 40 GHz | ≤ 1 dB (project) | 0.00 dB | | 0.042 dB (ff) | 9.4 dB (review) |
-| Gain at 1 GHz against 10 MHz | ±0.5 dB (project) | -0.001 dB | | -0.027 dB (ss) | +1.8 dB (review) |
-| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 79.3 dBc | 89.9 dBc | 75.6 dBc fast (ss_hot), 84.5 dBc low power (ff_cold) | 68.4, 72.8 dBc |
-| Sampled SFDR in 3 mismatch samples, fast | ≥ 48 dBc (project) | 74.1 dBc worst | | tt only | |
-| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | -62.3 dB | -62.2 dB | -60.4 dB (ss_hot), with 15 of 80 runs at ss and ff_cold unmeasured (no operating point) | -57.1 dB |
-| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.011 mV | 0.027 mV | 0.051 mV (ss_hot, low power) | 0.116 mV |
-| Power | ≤ 125 mW, ≤ 36 mW | 59.5 mW | 35.4 mW | typical only | 59.0, 34.9 mW |
-| Largest npn13G2 V_CE, enable bench | ≤ 1.5 V | 1.377 V | 1.349 V | 1.491 V (ff_cold, fast, hold cascode as EN falls) | 1.46 V (EN never fell) |
-| Largest npn13G2 V_CE, other locked benches | ≤ 1.5 V | 1.186 V | 1.181 V | 1.276 V (feedthrough, ss) | 1.480 V |
-| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.401 V | 0.433 V | 0.382 V (ff_cold, fast) | 0.20 V (review) |
-| Hold margin, held at the crest, 8 samples | ≥ 0.3 V (project) | | | 0.360 V (ff_cold, low power) | 0.32 V (review) |
-| B' against B in hold, 8 samples | ≤ 2 % (project) | | | 1.76 % (ss_hot, low power) | 1.49 % at tt |
-| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.072 mV | | 0.106 mV (ss) | 0.21 mV |
-| Supply current with EN low | ≤ 100 µA (project) | 76.1 µA | 75.3 µA | 89.4 µA (ff, fast) | 89.0 µA |
-| Wake, EN rising to held samples within 1 %FS | ≤ 200 ns (project) | 33.4 ns | 18.7 ns | 37.9 ns (ss_hot, fast) | 58.8 ns from the supply current |
-| Mode change, to held samples within 1 %FS | ≤ 50 ns (project) | 0.45 ns | 0.70 ns | 13.9 ns (ss_hot, fast) | not measured |
-| Start with no starting guess, clock in hold | ≤ 1 %FS (project) | 0.0016 %FS | 0.0016 %FS | open, see below | NaN at tt |
+- Run A: the whole `signoff run` of signoff/cowhold.toml on commit e02d824, in the working
+  tree. Its circuit differs from this one only in the tail reference's power-down pull-up,
+  which is off while EN is high, so the rows of the benches that keep EN high (function,
+  track_ac, sfdr, feedthrough, settle, droop) stand for this circuit. It lost the enable run at
+  ss_hot in low power to a timestep (see doc/failures.rst), which this circuit cures.
+- Run B: the clean-clone `.ci/run` of commit 8972123, this circuit, stopped by hand after its
+  enable runs and part of its start runs had finished, once a start had failed.
 
-The DC gain from INP/INN to OUTP/OUTN is 0.468 at tt and spans 0.382 (ss_hot) to 0.616 (ff_cold),
-because R_L is rppd and R_D is rsil (function bench, same run).
+No schematic-only run of this version was made; the last column is the worst corner of the
+clean-clone CI run of the first cut (every block a schematic, NMOS input tails). tt is 3.3 V and
+27 C.
+
+| Row | Limit | tt, fast | tt, low power | Worst corner, extracted core | Run | First cut, schematic, worst |
+|---|---|---|---|---|---|---|
+| Function, fit error | ≤ 1 %FS | 0.0049 %FS | 0.0021 %FS | 0.0070 %FS (ff_cold, fast) | A | 0.047 %FS |
+| Track bandwidth | ≥ 3 GHz | 8.18 GHz | | 6.38 GHz (ss_hot) | A | 19.2 GHz, with 9.4 dB of peaking |
+| Track peaking, 10 MHz to 40 GHz | ≤ 1 dB (project) | 0.00 dB | | 0.042 dB (ff) | A | 9.4 dB (review) |
+| Gain at 1 GHz against 10 MHz | ±0.5 dB (project) | -0.001 dB | | -0.027 dB (ss) | A | +1.8 dB (review) |
+| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 79.3 dBc | 90.0 dBc | 75.4 dBc fast (ss_hot), 84.5 dBc low power (ff_cold) | A | 68.4, 72.8 dBc |
+| Sampled SFDR in 3 mismatch samples, fast | ≥ 48 dBc (project) | 77.2 dBc worst | | tt only | A | |
+| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | -58.7 dB | -58.7 dB | -58.5 dB (ss, low power, sample 2) | A | -57.1 dB |
+| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.011 mV | 0.027 mV | 0.050 mV (ss_hot, low power) | A | 0.116 mV |
+| Power | ≤ 125 mW, ≤ 36 mW | 59.5 mW | 35.5 mW | typical only | A | 59.0, 34.9 mW |
+| Largest npn13G2 V_CE, enable bench | ≤ 1.5 V | 1.368 V | 1.346 V | 1.485 V (ff_cold, fast, hold cascode on waking) | B | 1.46 V (EN never fell) |
+| Largest npn13G2 V_CE, other locked benches | ≤ 1.5 V | 1.198 V | 1.194 V | 1.284 V (feedthrough, ss, sample 5) | A | 1.480 V |
+| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.401 V | 0.433 V | 0.382 V (ff_cold, fast) | A | 0.20 V (review) |
+| Hold margin, held at the crest, 8 samples | ≥ 0.3 V (project) | 0.455 V | 0.444 V | 0.344 V (ff_cold, low power, sample 5) | A | 0.32 V (review) |
+| B' against B in hold, 8 samples | ≤ 2 % (project) | 1.72 % | 1.72 % | 1.79 % (ss, fast, sample 8) | A | 1.49 % at tt |
+| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.072 mV | | 0.106 mV (ss) | A | 0.21 mV |
+| Supply current with EN low | ≤ 100 µA (project) | 76.2 µA | 75.4 µA | 89.5 µA (ff, fast) | B | 89.0 µA |
+| Wake, EN rising to held samples within 1 %FS | ≤ 200 ns (project) | 33.4 ns | 18.7 ns | 37.9 ns (ss_hot, fast) | B | 58.8 ns from the supply current |
+| Mode change, to held samples within 1 %FS | ≤ 50 ns (project) | 0.45 ns | 0.70 ns | 14.0 ns (ss_hot, fast) | B | not measured |
+| Start with no starting guess, clock in hold | ≤ 1 %FS (project) | 0.0013 %FS | 0.0016 %FS | open: no operating point at ss_hot with EN low at time zero | B | NaN at tt |
+| Largest V_CE through that start | ≤ 1.5 V (project) | 1.477 V | 1.464 V | open, with the start | B | |
+| Largest V_CE, EN dropped and raised with the clock parked | ≤ 1.5 V (project) | | | not in run A or B; 1.457 V (ff_cold) on the previous tail reference (`signoff sim` of park, commit 3167ca3) | | not measured |
+
+The DC gain from INP/INN to OUTP/OUTN is 0.468 at tt and spans 0.382 (ss_hot) to 0.620 (ff_cold,
+low power), because R_L is rppd and R_D is rsil (function bench, run A).
 
 Some margins asked for in this version are not had yet:
-- The enable bench reaches 1.491 V at ff_cold in fast mode, against the 1.45 V margin, on the
-  hold cascode as EN falls. A start with EN low at time zero reaches 1.538 V at ff on the I_H dump
-  cascode while waking, and 9 of the 20 start runs had no operating point in the clean-clone run.
-- Low-power power is 35.4 mW at tt, under the 36 mW limit but not under the 34.2 mW margin. The
-  tail reference and the I_H dump keep-alive added about 0.2 mA, and the savings left (the stiff
-  VCT and VCB paths) would trade the cascode bases' stiffness against base current.
-- In mismatch at the cold corners (ss and ff_cold), 15 of the 40 feedthrough runs found no
-  operating point in that run, so the feedthrough rows are not measured there.
+- The enable bench reaches 1.485 V at ff_cold in fast mode (run B), against the 1.45 V margin,
+  on the hold cascode as the macro wakes: the tails still wake a few ns after the VCB mirror,
+  while the hold cascode's emitter is held down by the first hold phases and B is still near
+  VCC. Starts with EN low at time zero reach 1.477 V at tt (run B) on the track cascode.
+- Low-power power is 35.5 mW at tt, under the 36 mW limit but not under the 34.2 mW margin.
+  Halving the cascode-base paths' current saved 1.27 mW but pushed the hold cascode past 1.5 V
+  on waking, so it was taken back (doc/failures.rst).
+- Two crossed corners miss (doc/corners.rst): enable at ss and 3.465 V, -40 C (1.518 V), and
+  the follower headroom at ss with fast passives (0.267 V).
 
 signoff/pending lists these and every other open item, with the model, the im3 bench, im3-sweep
 and the datasheet, which are not built yet.
