@@ -27,7 +27,10 @@ XMSC1 STIFFON STIFFB VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68
 XMSC2 STIFFON STIFFB GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The pull-ups take the last stage, so the sinks below VCB let go before its pull-up does. In
 * the other order VCB fell 0.12 V as the paths opened, and the emitters fell with it.
-XMSD1 STIFFOFF STIFFON VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The gap between them must be short: with a 2u pull-up here, the two 20u pull-up gates took
+* 0.8 ns to turn off, VCB rose 0.12 V and VCT 0.19 V meanwhile, and the I_H dump switch saw
+* 1.518 V at ss, 3.465 V, -40 C (hand-run enable deck).
+XMSD1 STIFFOFF STIFFON VCC VCC sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ turns the pull-ups off within 0.3 ns of the sinks
 XMSD2 STIFFOFF STIFFON GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Once the stiff paths are off, both gate lines are grounded, so the last few percent of the
 * tails stop at once. Left to the 16 ns decay of the line, they pulled the cascode emitters down
@@ -105,9 +108,9 @@ XQTD VBT VBT ETD GND npn13G2 selft=0                 $ one cell at a fifth of a 
 XRTD ETD GND GND rsil w=0.5u l=206u          $ 2.8 kohm, 0.25 V: the tails' 0.2 V plus the V_BE step of a fifth of their current
 * Once the stiff paths are off, VBT rests on a small NMOS diode that a trickle of a few hundred
 * nA holds near 0.2 to 0.6 V. The tails then carry nA when hot and almost nothing when cold.
-* The PMOS gate is left to float up to a few hundred mV below VCC, where the copy's leakage
-* holds it. Pulled all the way to VCC, it took the copy 8 ns after VGN woke to bring it back
-* down a threshold, and the tails woke late while the VCB mirror ran ahead.
+* The PMOS gate is not pulled up: it rests a few hundred mV below VCC (XMTKS below). Pulled all
+* the way to VCC, it took the copy 8 ns after VGN woke to bring it back down a threshold, and the
+* tails woke late while the VCB mirror ran ahead.
 * With no tail current at all the input pair's emitters float up to the input's peak less a
 * leakage V_BE, and the tails saw 1.55 V of V_CE at ff and ss_hot. A constant trickle in the
 * tails instead puts 1.55 V on the input cascodes at ff_cold.
@@ -115,6 +118,10 @@ XRTD ETD GND GND rsil w=0.5u l=206u          $ 2.8 kohm, 0.25 V: the tails' 0.2 
 XMTK VBT GND VCC VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ long, for 0.15 to 0.35 uA
 XMTRS VBT STIFFB DTK GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTH DTK DTK GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ wide, for a low V_GS at a trickle
+* In power-down the trickle diode also sinks a fortieth of its current from the PMOS copy's gate.
+* With no path there, the copy's gate had no DC level with EN low, and a start in power-down at
+* ss_hot found no operating point. A few nA keep the gate a few hundred mV below VCC, as before.
+XMTKS DTC DTK GND GND sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ 1/40 of the trickle diode, off while the tails run
 * While the tails run, the diode's drain is grounded. Left to the leakage of the open switch above
 * it, the node had no DC path, and the operating point failed in half of the mismatch runs at ss
 * and ff_cold.

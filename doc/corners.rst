@@ -110,17 +110,29 @@ shared the machine. Each cell gives fast mode, then low power.
      - 1.329
      - 1.220
 
-Two cases fail at the crossings, and both are listed in signoff/pending with their figures:
+Two cases failed at the crossings on commit 8972123:
 
-- ss_cold_high, enable: 1.518 V in both modes on the I_H dump switch (Q_H2 of each side) while
-  the macro wakes, past the 1.5 V limit of vce_enable. Moving the I_H dump cascode from VCT onto
-  VCB, to cure a start at ff, raised that switch's collector by the difference of the two
-  bases; this crossing was not run before that change, so its figure then is not known.
+- ss_cold_high, enable: 1.518 V in both modes on the I_H dump switch (Q_H2 of each side), past
+  the 1.5 V limit of vce_enable. A hand-run deck later showed that it came 7 ns after EN fell, as
+  the stiff paths opened, not on waking (doc/failures.rst, cascode bases jumping). The pull-ups'
+  gate driver was made stronger, and the case is now the project row vce_enable_ss_high (ss,
+  3.465 V, both modes).
 - ss_passives_fast, settle: the follower V_CE dips to 0.267 V (fast) and 0.303 V (low power) at
   the track edge after a full-scale step, under the 0.35 V of the project row
   follower_headroom. We take the cause to be slow transistors' larger V_BE against the low
   resistors' smaller I·R_L, which leaves less room between B and the rail; that was not
-  checked node by node. Settling itself stays at 0.015 mV.
+  checked node by node. Settling itself stays at 0.015 mV. It is listed in signoff/pending.
+
+Two circuit changes came after that run, both in the bias block and both inactive while EN
+stays high: a few nA out of the tail reference's PMOS gate in power-down (the start fix), and
+the stronger pull-up gate driver. enable, start and park were run again at the four crossings
+on the extracted core (`signoff sim` of tools/runs.toml): enable, start and park after the
+first change, enable and park after the second (run G of the README). After the
+first, only the start V_CE at ff_hot_low moved past the table's rounding, to 1.332 and 1.328 V.
+After the second, enable gave at worst 1.445 and 1.435 V at ss_cold_high, and 1.492 and
+1.481 V at ff_passives_slow (on the hold cascode, as before); park gave at worst 1.463 V
+(ss_cold_high, fast). start was not run again after the second change, in which EN never
+falls. The four other benches keep EN high and were not run again.
 
 Everything else met its row at every crossing. sfdr, droop, feedthrough in mismatch and in
 low power, and the im3 bench (not built) were not run at the crossings.

@@ -205,9 +205,12 @@ extracted.
        below a tenth of their current. Then the gate lines are grounded and the tail reference
        rests on a trickle-fed diode. Its PMOS gate is no longer pulled to VCC in power-down:
        that left the tails waking about 8 ns after the VCB mirror, and the enable run at
-       ss_hot in low power stopped on a timestep with the followers saturated.
+       ss_hot in low power stopped on a timestep with the followers saturated. The pull-ups'
+       gates are now driven by a 10u PMOS, so they let go within 0.3 ns of the sinks: with a
+       2u one, VCB and VCT rose 0.12 and 0.19 V as the paths opened, and the I_H dump switch
+       saw 1.518 V at ss, 3.465 V (crossed corner) and 1.515 V at ff on the schematic.
      - the enable bench drops EN, holds it low, raises it and changes MODE, in both modes;
-       vce_enable (locked) at every corner
+       vce_enable (locked) at every corner, and vce_enable_ss_high (ss at 3.465 V)
    * - F3
      - The follower V_CE dipped to 0.20 V at the track edge after a full-scale step, while the
        row read only a static track.
@@ -224,7 +227,9 @@ extracted.
        had no operating point), and the I_H dump cascode based on VCB, not VCT (a start with EN
        low put 1.54 V across it at ff). With the tail reference's PMOS gate no longer pulled
        to VCC in power-down, a start at ss_hot with EN low at time zero had no operating point
-       again (clean-clone run of commit 8972123); it is open in signoff/pending.
+       again (clean-clone run of commit 8972123). A few nA mirrored from the trickle diode out
+       of that gate's node in power-down give it a DC path; every start then solved (run C of
+       the README: fit error at most 0.0030 %FS, V_CE at most 1.490 V).
      - rows start (fit error ≤ 1 %FS) and vce_start, both modes and both EN levels at time
        zero, every corner
    * - F5
@@ -296,7 +301,9 @@ low-power mode.
        as tt and ss_hot at 3.465 V: 1.420 V on the hold switch at tt with the clock parked in
        track, and 1.457 V at ss_hot (on the input pair). These runs did not show which change
        since the review lowered the hold switch's figure; the review's hand-run decks were
-       not rerun.
+       not rerun. After the power-down sink, park gave 1.444 V at worst (run C of the README),
+       and after the stronger driver of the pull-ups' gates 1.456 V (run E), both at ff_cold
+       in low power, on an input cascode.
      - park (vce_park) at every corner, both modes, clock parked in track and in hold
    * - V2
      - The operating point failed with no .nodeset with EN low at 85 C, and with EN high at

@@ -322,5 +322,24 @@ With the tail reference's PMOS gate no longer pulled to VCC in power-down, the c
 commit 8972123 lost the start with EN low at time zero at ss_hot in fast mode: 'Transient op
 failed' on an input tail. With VGN grounded and the copy off, that gate is held only by
 leakage, as the trickle diode's drain was before. The run was stopped there, and the start rows
-are open. A weak always-on sink on the copy's drain (a long NMOS, like the VBT trickle) would
-give the node a path and keep the gate near its threshold; it has not been run.
+were listed open. The gate now has a path: in power-down a small NMOS mirrors a fortieth of the
+trickle diode's current (a few nA) out of the copy's drain, and it turns off with the diode's
+drain when the tails run, so the enabled circuit is unchanged. A hand-run copy of the failing
+deck then found its operating point by gmin stepping, and `signoff sim` of start, park and
+enable on the extracted core (run C in the README) solved every run: start fit error at most
+0.0030 %FS, vce_start 1.490 V (ff_cold, EN low at time zero, hold cascode), vce_park 1.444 V,
+vce_enable 1.486 V (ff_cold, fast).
+
+Cascode bases jumping as the stiff paths open
+---------------------------------------------
+
+The crossed corner ss_cold_high (ss, 3.465 V, -40 C) put 1.518 V on the I_H dump switch in the
+enable bench, and the schematic-only run of every bench (run D in the README) put 1.515 V on the
+same switch at ff in low power. A hand-run enable deck at ss_cold_high showed where: not on
+waking, as first written, but 7 ns after EN fell, when the stiff paths open. The sinks under VCB
+and VCT let go first, as intended, but the 2u PMOS that drives the pull-ups' gates took 0.8 ns to
+turn the two 20u pull-ups off. Meanwhile VCB rose 0.12 V and VCT 0.19 V, and the dump switch's
+collector followed while its emitter did not. With a 10u PMOS there, the same deck kept VCB
+within 0.03 V and gave 1.445 V; `signoff sim` of enable and park (runs E and F in the README, and
+the crossed corners again) then met vce_enable at every locked and crossed corner, on the
+extracted core and on the schematic.

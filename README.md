@@ -48,9 +48,11 @@ stay on until a sense on the gate line shows the tails below a tenth of their cu
 cascode bases follow the dying load drop. Then the gate lines are grounded, the tail reference
 rests on a trickle-fed diode that holds the input pair's emitters down, and weak always-on
 dividers hold every cascode base so that no V_CE rises to VCC. When EN rises the stiff paths
-join at once. The macro reaches its operating point from either clock phase and either EN
-level with no starting guess, except at ss_hot with EN low at time zero, which is open (the
-tail reference's PMOS gate has no DC path while EN is low).
+join at once. On the way down the sinks under the cascode bases let go first and their
+pull-ups a fraction of a nanosecond later, so the bases barely move as the paths open. The
+macro reaches its operating point from either clock phase and either EN level with no starting
+guess; in power-down a few nA mirrored from the trickle diode give the tail reference's PMOS
+gate its DC level.
 
 | Block | File | Current a side, fast | Current a side, low power |
 |---|---|---|---|
@@ -94,62 +96,79 @@ points the core's extracted key at that netlist.
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models and junction areas, with the drawn
-core extracted (Magic, capacitance only) and the other blocks as schematics. Two runs made them,
-both on 2026-12-20:
+Every figure below comes from ngspice with the kit's models and junction areas. "Extracted"
+means the drawn core extracted by Magic (capacitance only) with the other blocks as schematics;
+"schematic" means every block a schematic. The runs, all on 2026-12-20:
 
-- Run A: the whole `signoff run` of signoff/cowhold.toml on commit e02d824, in the working
-  tree. Its circuit differs from this one only in the tail reference's power-down pull-up,
-  which is off while EN is high, so the rows of the benches that keep EN high (function,
-  track_ac, sfdr, feedthrough, settle, droop) stand for this circuit. It lost the enable run at
-  ss_hot in low power to a timestep (see doc/failures.rst), which this circuit cures.
-- Run B: the clean-clone `.ci/run` of commit 8972123, this circuit, stopped by hand after its
-  enable runs and part of its start runs had finished, once a start had failed.
+- Run A: the whole `signoff run` of signoff/cowhold.toml on commit e02d824, in the working tree
+  (extracted). Its circuit differs from this one only in the bias block's power-down parts
+  (a pull-up then on the tail reference's PMOS gate, no power-down sink there, a weaker driver
+  of the pull-ups' gates), all of which are off or static while EN stays high. So it stands for
+  the benches that keep EN high: function, track_ac, sfdr, sfdr_floor, feedthrough, settle and
+  droop.
+- Run C: `signoff sim` of start, park and enable on every corner (extracted), working tree of
+  commit fb729ae with the power-down sink added, before the stronger gate driver. It stands for
+  start, where EN never falls.
+- Run D: `signoff sim --schematic` of every bench on every corner and sample, on the circuit of
+  run C.
+- Run E: `signoff sim` of enable and park on every corner (extracted), this circuit.
+- Run F: `signoff sim --schematic` of enable and park on every corner, this circuit.
+- Run G: `signoff sim` of tools/runs.toml, enable and park at the four crossed corners
+  (extracted), this circuit; its ss_cold_high corner is the ss corner at 3.465 V.
 
-No schematic-only run of this version was made; the last column is the worst corner of the
-clean-clone CI run of the first cut (every block a schematic, NMOS input tails). tt is 3.3 V and
-27 C.
+The clean-clone CI run of this commit reruns every row on the extracted core; its figures are
+not in this table. tt is 3.3 V and 27 C.
 
-| Row | Limit | tt, fast | tt, low power | Worst corner, extracted core | Run | First cut, schematic, worst |
-|---|---|---|---|---|---|---|
-| Function, fit error | ≤ 1 %FS | 0.0049 %FS | 0.0021 %FS | 0.0070 %FS (ff_cold, fast) | A | 0.047 %FS |
-| Track bandwidth | ≥ 3 GHz | 8.18 GHz | | 6.38 GHz (ss_hot) | A | 19.2 GHz, with 9.4 dB of peaking |
-| Track peaking, 10 MHz to 40 GHz | ≤ 1 dB (project) | 0.00 dB | | 0.042 dB (ff) | A | 9.4 dB (review) |
-| Gain at 1 GHz against 10 MHz | ±0.5 dB (project) | -0.001 dB | | -0.027 dB (ss) | A | +1.8 dB (review) |
-| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 79.3 dBc | 90.0 dBc | 75.4 dBc fast (ss_hot), 84.5 dBc low power (ff_cold) | A | 68.4, 72.8 dBc |
-| Sampled SFDR in 3 mismatch samples, fast | ≥ 48 dBc (project) | 77.2 dBc worst | | tt only | A | |
-| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | -58.7 dB | -58.7 dB | -58.5 dB (ss, low power, sample 2) | A | -57.1 dB |
-| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.011 mV | 0.027 mV | 0.050 mV (ss_hot, low power) | A | 0.116 mV |
-| Power | ≤ 125 mW, ≤ 36 mW | 59.5 mW | 35.5 mW | typical only | A | 59.0, 34.9 mW |
-| Largest npn13G2 V_CE, enable bench | ≤ 1.5 V | 1.368 V | 1.346 V | 1.485 V (ff_cold, fast, hold cascode on waking) | B | 1.46 V (EN never fell) |
-| Largest npn13G2 V_CE, other locked benches | ≤ 1.5 V | 1.198 V | 1.194 V | 1.284 V (feedthrough, ss, sample 5) | A | 1.480 V |
-| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.401 V | 0.433 V | 0.382 V (ff_cold, fast) | A | 0.20 V (review) |
-| Hold margin, held at the crest, 8 samples | ≥ 0.3 V (project) | 0.455 V | 0.444 V | 0.344 V (ff_cold, low power, sample 5) | A | 0.32 V (review) |
-| B' against B in hold, 8 samples | ≤ 2 % (project) | 1.72 % | 1.72 % | 1.79 % (ss, fast, sample 8) | A | 1.49 % at tt |
-| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.072 mV | | 0.106 mV (ss) | A | 0.21 mV |
-| Supply current with EN low | ≤ 100 µA (project) | 76.2 µA | 75.4 µA | 89.5 µA (ff, fast) | B | 89.0 µA |
-| Wake, EN rising to held samples within 1 %FS | ≤ 200 ns (project) | 33.4 ns | 18.7 ns | 37.9 ns (ss_hot, fast) | B | 58.8 ns from the supply current |
-| Mode change, to held samples within 1 %FS | ≤ 50 ns (project) | 0.45 ns | 0.70 ns | 14.0 ns (ss_hot, fast) | B | not measured |
-| Start with no starting guess, clock in hold | ≤ 1 %FS (project) | 0.0013 %FS | 0.0016 %FS | open: no operating point at ss_hot with EN low at time zero | B | NaN at tt |
-| Largest V_CE through that start | ≤ 1.5 V (project) | 1.477 V | 1.464 V | open, with the start | B | |
-| Largest V_CE, EN dropped and raised with the clock parked | ≤ 1.5 V (project) | | | not in run A or B; 1.457 V (ff_cold) on the previous tail reference (`signoff sim` of park, commit 3167ca3) | | not measured |
+| Row | Limit | tt, fast | tt, low power | Worst, extracted | Run | Worst, schematic | Run |
+|---|---|---|---|---|---|---|---|
+| Function, fit error | ≤ 1 %FS | 0.0049 %FS | 0.0021 %FS | 0.0070 %FS (ff_cold, fast) | A | 0.0067 %FS (ff_cold, fast) | D |
+| Track bandwidth | ≥ 3 GHz | 8.18 GHz | | 6.38 GHz (ss_hot) | A | 7.22 GHz (ss_hot) | D |
+| Track peaking, 10 MHz to 40 GHz | ≤ 1 dB (project) | 0.00 dB | | 0.042 dB (ff) | A | 0.140 dB (ff) | D |
+| Gain at 1 GHz against 10 MHz | ±0.5 dB (project) | -0.001 dB | | -0.027 dB (ss) | A | +0.016 dB (ff) | D |
+| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 79.3 dBc | 90.0 dBc | 75.4 dBc fast (ss_hot), 84.5 dBc low power (ff_cold) | A | 75.7 dBc fast (ss_hot), 84.5 dBc low power (ff_cold) | D |
+| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 77.2 dBc worst | | tt only | A | 78.2 dBc worst | D |
+| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | -58.7 dB | -58.7 dB | -58.5 dB (ss, low power, sample 2) | A | -58.3 dB (ss_hot, fast, sample 1) | D |
+| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.011 mV | 0.027 mV | 0.050 mV (ss_hot, low power) | A | 0.054 mV (ss_hot, low power) | D |
+| Power, tt | ≤ 125 mW, ≤ 36 mW | 59.5 mW | 35.5 mW | typical only | A | 59.5, 35.5 mW | D |
+| Largest npn13G2 V_CE, enable bench | ≤ 1.5 V | 1.370 V | 1.344 V | 1.486 V (ff_cold, fast, hold cascode on waking) | E | 1.484 V (ff_cold, low power) | F |
+| The same at ss and 3.465 V | ≤ 1.5 V (project) | | | 1.445 V fast, 1.435 V low power | G | not run | |
+| Largest npn13G2 V_CE, other locked benches | ≤ 1.5 V | 1.198 V | 1.194 V | 1.284 V (feedthrough, ss, sample 5) | A | 1.287 V (feedthrough, ss, sample 5) | D |
+| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.401 V | 0.433 V | 0.382 V (ff_cold, fast) | A | 0.380 V (ff_cold, fast) | D |
+| Hold margin, held at the crest, 8 samples | ≥ 0.3 V (project) | 0.455 V | 0.444 V | 0.344 V (ff_cold, low power, sample 5) | A | 0.348 V (ff_cold, low power, sample 5) | D |
+| B' against B in hold, 8 samples | ≤ 2 % (project) | 1.72 % | 1.72 % | 1.79 % (ss, fast, sample 8) | A | 1.80 % (ss, fast, sample 8) | D |
+| Replica junction leakage in track | ≤ 0.1 % (project) | 0.0058 % | | 0.0079 % (ss) | A | 0.0080 % (ss) | D |
+| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.072 mV | | 0.106 mV (ss) | A | 0.112 mV (ss) | D |
+| Supply current with EN low | ≤ 100 µA (project) | 78.2 µA | 77.4 µA | 91.8 µA (ff, fast) | E | 91.6 µA (ff, fast) | F |
+| Wake, EN rising to held samples within 1 %FS | ≤ 200 ns (project) | 33.4 ns | 18.7 ns | 37.9 ns (ss_hot, fast) | E | 36.4 ns (ss_hot, fast) | F |
+| Mode change, to held samples within 1 %FS | ≤ 50 ns (project) | 0.45 ns | 0.70 ns | 14.0 ns (ss_hot, fast) | E | 12.5 ns (ss_hot, fast) | F |
+| Start with no starting guess, clock in hold | ≤ 1 %FS (project) | 0.0013 %FS | 0.0016 %FS | 0.0030 %FS (ff_cold, low power, EN low at time zero) | C | 0.0030 %FS (ff_cold, low power) | D |
+| Largest V_CE through that start | ≤ 1.5 V (project) | 1.478 V | 1.464 V | 1.490 V (ff_cold, fast, EN low at time zero, hold cascode) | C | 1.493 V (ff_cold, fast) | D |
+| Largest V_CE, EN dropped and raised with the clock parked | ≤ 1.5 V (project) | 1.319 V | 1.317 V | 1.456 V (ff_cold, low power, input cascode) | E | 1.458 V (ff_cold, low power) | F |
 
 The DC gain from INP/INN to OUTP/OUTN is 0.468 at tt and spans 0.382 (ss_hot) to 0.620 (ff_cold,
 low power), because R_L is rppd and R_D is rsil (function bench, run A).
 
-Some margins asked for in this version are not had yet:
-- The enable bench reaches 1.485 V at ff_cold in fast mode (run B), against the 1.45 V margin,
+The supply current with EN low rose by about 2 µA from run C to run E (76.2 to 78.2 µA at tt).
+The bench averages it over the 15 ns before EN rises; we take the rise to be the weak dividers
+under VCB and VCT still settling in that window, now that they start nearer their own levels,
+but a longer window was not run.
+
+Some margins asked for in this version are not had:
+- The enable bench reaches 1.486 V at ff_cold in fast mode (run E), against the 1.45 V margin,
   on the hold cascode as the macro wakes: the tails still wake a few ns after the VCB mirror,
   while the hold cascode's emitter is held down by the first hold phases and B is still near
-  VCC. Starts with EN low at time zero reach 1.477 V at tt (run B) on the track cascode.
+  VCC. Starts with EN low at time zero reach 1.490 V at ff_cold (run C) on the same device, and
+  park 1.456 V (run E) on the input cascodes. Three changes to the wake order were tried and
+  are recorded in doc/failures.rst.
 - Low-power power is 35.5 mW at tt, under the 36 mW limit but not under the 34.2 mW margin.
   Halving the cascode-base paths' current saved 1.27 mW but pushed the hold cascode past 1.5 V
   on waking, so it was taken back (doc/failures.rst).
-- Two crossed corners miss (doc/corners.rst): enable at ss and 3.465 V, -40 C (1.518 V), and
-  the follower headroom at ss with fast passives (0.267 V).
+- One crossed corner misses (doc/corners.rst): the follower headroom at ss with fast passives
+  (0.267 V).
 
-signoff/pending lists these and every other open item, with the model, the im3 bench, im3-sweep
-and the datasheet, which are not built yet.
+signoff/pending lists that crossed miss and every other open item, with the model, the im3
+bench, im3-sweep and the datasheet, which are not built yet. The margins above are not rows of
+the specification, so they are not on that list.
 
 ## Setting up and running
 
