@@ -340,6 +340,6 @@ waking, as first written, but 7 ns after EN fell, when the stiff paths open. The
 and VCT let go first, as intended, but the 2u PMOS that drives the pull-ups' gates took 0.8 ns to
 turn the two 20u pull-ups off. Meanwhile VCB rose 0.12 V and VCT 0.19 V, and the dump switch's
 collector followed while its emitter did not. With a 10u PMOS there, the same deck kept VCB
-within 0.03 V and gave 1.445 V; `signoff sim` of enable and park (runs E and F in the README, and
-the crossed corners again) then met vce_enable at every locked and crossed corner, on the
-extracted core and on the schematic.
+within 0.03 V and gave 1.445 V. `signoff sim` of enable and park then met vce_enable at every
+locked corner on the extracted core and on the schematic (runs E and F in the README), and at
+every crossed corner on the extracted core (run G; the crossings were not run on the schematic).

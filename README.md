@@ -116,8 +116,10 @@ means the drawn core extracted by Magic (capacitance only) with the other blocks
 - Run G: `signoff sim` of tools/runs.toml, enable and park at the four crossed corners
   (extracted), this circuit; its ss_cold_high corner is the ss corner at 3.465 V.
 
-The clean-clone CI run of this commit reruns every row on the extracted core; its figures are
-not in this table. tt is 3.3 V and 27 C.
+Run H, the clean-clone `.ci/run` of commit d12f8ac (the circuit of runs E to G), reran every row
+on the extracted core at every corner. Its worst figures are those of the extracted column
+below, to the digits shown, for every row it judges; the row at ss and 3.465 V gave 1.445 V
+there as in run G. tt is 3.3 V and 27 C.
 
 | Row | Limit | tt, fast | tt, low power | Worst, extracted | Run | Worst, schematic | Run |
 |---|---|---|---|---|---|---|---|
