@@ -1,10 +1,10 @@
 PYTHON ?= python3
 JOBS ?= 8
 CONFIG := signoff/cowhold.toml
-BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable start park
+BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable start park im3
 NAMED := build/extracted/core_named.spice
 
-.PHONY: typical corners layout crossed input-hd3 im3-sweep datasheet test pytest vce $(BENCHES)
+.PHONY: typical corners layout crossed input-hd3 model-parameters im3-sweep datasheet test pytest vce $(BENCHES)
 
 typical: $(BENCHES)
 
@@ -54,7 +54,22 @@ crossed: benches/vce_max.inc $(NAMED)
 input-hd3: benches/vce_max.inc $(NAMED)
 	signoff sim $(RUNS) input_hd3 --corner ff_cold -j $(JOBS)
 
-# NOT BUILT YET
-im3-sweep datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# MODEL
+# The parameter table behind cowhold.model.im3(corner=...) comes from the im3 bench's block runs
+# at every corner and mode; the im3 bench itself makes its own and never reads the table.
+MODEL_CORNERS := tt,ss,ss_hot,ff,ff_cold
+
+model-parameters: benches/vce_max.inc $(NAMED)
+	signoff sim $(RUNS) model_parameters --corner $(MODEL_CORNERS) --at lp=0,1 -j $(JOBS) --out build/model_parameters
+	$(PYTHON) -m cowhold.im3_bench collect build/model_parameters cowhold/parameters.csv
+
+im3-sweep: benches/vce_max.inc $(NAMED)
+	signoff sim $(RUNS) im3_sweep --corner tt --at lp=0 --out build/im3_sweep
+	$(PYTHON) tools/im3_sweep.py collect build/im3_sweep doc/im3_sweep.csv doc/plots/im3_sweep.png
+
+# DATASHEET
+# From the last sign-off run's folder, the model's sweep and the layout picture.
+DATASHEET_RUN ?= build/signoff/cowhold
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN)

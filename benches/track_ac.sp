@@ -31,6 +31,7 @@ save @q.xdut.xcore.xqf1n.qnpn13g2[ic] @q.xdut.xcore.xqf2n.qnpn13g2[ic]
 * bandwidth
 ac dec 40 10meg 40g
 let gain = vdb(outp,outn)
+wrdata track_response.txt gain
 meas ac gain_db find gain at=10meg
 let level = gain_db-3
 meas ac f3db when gain=$&level fall=1

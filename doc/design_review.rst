@@ -60,8 +60,9 @@ First review
        per-side kernels.
      - high
      - The model cascades input stage, follower and buffer, with vin the differential
-       per-tone amplitude.
-     - not built yet: the im3 bench and the model are listed in signoff/pending
+       per-tone amplitude, split between the sides.
+     - row im3_model (im3 bench, every corner, both modes, floor_dbc printed); unit tests of
+       the split, a pure cubic and the paper's kernels (tests/test_model.py)
    * - DR8
      - Q_F V_CE past 1.5 V at ss with the track-edge dip, and a narrow I_S·R_L window.
      - high
@@ -82,7 +83,8 @@ First review
      - kT/C and input-stage noise exceed a 0.4 mV noise target.
      - medium
      - Target restated as SNR ≥ 47 dB with C_H ≥ 380 fF.
-     - not built yet: the noise estimate from .noise comes with the model
+     - the im3 bench's snr_estimate_db from .noise of the track-mode circuit (an estimate,
+       doc/model.rst); the target is not met (README)
 
 Second review (by reading)
 --------------------------
@@ -119,8 +121,7 @@ Second review (by reading)
      - high
      - im3_error_db is to be the absolute difference of the model and the transistors.
        settle_mv and droop_mv are the largest magnitude over both step directions.
-     - settle, droop; the im3 bench is not built yet and carries the rule in
-       signoff/pending
+     - settle, droop, im3 (im3_error_db is the absolute difference)
 
 Review of the changed architecture
 ----------------------------------

@@ -343,3 +343,33 @@ collector followed while its emitter did not. With a 10u PMOS there, the same de
 within 0.03 V and gave 1.445 V. `signoff sim` of enable and park then met vce_enable at every
 locked corner on the extracted core and on the schematic (runs E and F in the README), and at
 every crossed corner on the extracted core (run G; the crossings were not run on the schematic).
+
+The model without the common mode on B
+--------------------------------------
+
+The first model cascaded the input pair's odd kernels, the follower and the buffer, and nothing
+else. `signoff sim` of the im3 bench at tt in fast mode gave -83.4 dBc against the transistors'
+-86.0 dBc, 2.6 dB apart with a 3 dB limit, and its IM3 at H was 2.8 dB off. Decks of the two
+follower cells alone showed the follower's kernels right to 0.5 dB, and showed that the macro's B
+nodes carry a common-mode second order, 0.6 mV at f1 + f2, which the follower mixes back into
+the difference. It comes through the tails' bias line VBT: with an ideal 10 pF on VBT it fell 22
+times. The model now takes that common mode from a single-tone run at each corner
+(doc/model.rst), and gave -86.7 dBc at tt.
+
+The floor deck overwrote the two-tone record
+--------------------------------------------
+
+The first im3 bench wrote both the macro's and the ideal path's records to two_tone.txt, so the
+run folders kept only the floor's record and the per-stage phases could not be read back from
+them. The figures were read in order and were right. The floor now writes floor.txt.
+
+The pair's expansion at the simulator's default tolerances
+----------------------------------------------------------
+
+`signoff sim` of the im3 bench in low power at ss gave 5.6 dB between the model and the
+transistors, over the 3 dB limit, with the model's IM3 at B 14 dB below the transistors'. The
+input pair's third order r3 came out 8.8e6 V/A³ in fast mode and 1.9e6 V/A³ in low power, at the
+same bias. Over the ±20 % sweep r3 is worth a few tens of microvolts of V_BE, and the device
+deck ran at ngspice's default reltol of 1e-3. The device decks now run at reltol 1e-9 and
+vntol 1e-12, which gave r3 = 9.0e6 V/A³ and -90.0 dBc at B against the transistors' -89.7 dBc
+in the same case, 1.4 dB apart at the output.

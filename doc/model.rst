@@ -1,0 +1,134 @@
+Model
+=====
+
+cowhold/model.py is the design's model of errors and noise. Its main figure is the track-mode
+IM3 of the whole signal path, which the im3 bench holds against a two-tone transient of the
+macro at every corner and both modes. Every parameter comes from block runs at the same corner,
+made by the im3 bench itself, and the bench never reads a stored table.
+
+Signal path
+-----------
+
+The path is a cascade of Volterra systems, one side at a time.
+
+* The input pair has a tail a side, so the current through R_D is exactly the differential
+  current and the pair is odd. With each side's V_BE expanded around I_0 as
+  ``r1*i + r2*i**2 + r3*i**3``, the input is ``v = (R_D + 2*r1)*i + 2*r3*i**3``, which is
+  reverted for the current. The loads turn ``2*alpha*i`` into the differential B voltage, with
+  an effective pole ``R_L*C_B``.
+* Both B nodes also carry a common-mode second order, ``q2*(s1 + s2)`` per volt squared of
+  input. The follower's own second order mixes it back into the difference (see below).
+* The follower is the switched emitter follower of "An 8bit 3GHz Si/SiGe HBT Sample-and-Hold"
+  (Jensen and Larson), Section II.A. Its kernels H1, H2 and H3 are equations 2 to 4 written
+  for three distinct frequencies: the emitter current is ``g1*u + g2*u**2 + g3*u**3`` in the
+  base-emitter voltage u, the diffusion charge puts ``1 + s*tau_F`` on every order, and
+  ``r_e = 1/g1``. With ``g2 = I_c/(2*V_t**2)`` and ``g3 = I_c/(6*V_t**3)`` these are the
+  paper's kernels, which the unit tests check at equal frequencies.
+* The buffer is a second follower onto its own load.
+* Each side sees half the differential input with the odd kernels and the full common mode, so
+  the difference of the sides keeps twice the odd part of the side's cascade.
+
+IM3 is the specification's output-referred form, ``3*|H3|*vin**2/(4*|H1|)``, with vin the
+per-tone differential amplitude at INP/INN, and the worse of the two products over the mean
+tone, as the bench's FFT reads it. The paper's equation 5 divides by ``|H1|**3`` and refers IM3
+to the input; we do not use it. IIP3 is the per-tone input amplitude at which the extrapolated
+products reach the tones, given in dBm into 100 Ω differential.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Parameter
+     - Block run
+     - tt, fast (im3 bench)
+   * - I_c, I_0, alpha, buffer current
+     - operating point of the macro in track, clock parked
+     - 2.007 mA, 0.992 mA, 0.9985, 3.15 mA
+   * - g1, g2, g3 of follower, buffer and pair device
+     - one npn13G2 cell at its current and terminal voltages, V_BE swept over ±20 % of the
+       emitter current and fitted to fifth order, then reverted
+     - follower r_e 31.1 Ω, g2 0.117 A/V², g3 -0.29 A/V³ (an ideal junction: 1.50 and 19.4)
+   * - tau_F
+     - the same cell's base-emitter capacitance at 0.8 and 1.2 times its current, over the
+       change in g_m
+     - 0.214 ps
+   * - C_hold, buffer load
+     - phase of the macro's AC response from B to H (and H to the output) at the lower tone,
+       solved for C with equation 2
+     - 621 fF, 496 fF
+   * - R_D, R_L
+     - the input stage's own XRD and XRLP lines taken from the run's netlist, alone at the
+       corner
+     - 2199 Ω, 552 Ω
+   * - C_B
+     - phase of the macro's AC response at B
+     - 0.08 fF (effective; the emitter node's zero cancels B's pole)
+   * - q2
+     - one tone of 0.15 V, common mode on B fitted at twice the tone
+     - see below
+   * - C_je in hold, buffer beta
+     - the follower cell with B one hold step (0.6 V) down; the buffer cell's operating point
+     - for the hold-mode estimates
+
+The kit's npn13G2 has 28.5 Ω of extrinsic emitter resistance and a knee current of 2.25 mA a
+cell, so at 1 mA a cell its emitter current is far softer than an exponential. The measured
+g3 is even negative. Ideal-junction kernels put the follower 40 dB too high, which is why the
+block runs measure the expansion instead of taking it from I_c.
+
+The common mode on B
+--------------------
+
+The first model had no common-mode term. At tt in fast mode it gave -83.4 dBc against the
+transistors' -86.0 dBc. Single-device decks showed where the difference came from:
+
+* Two follower cells driven from an ideal source onto an ideal 621 fF and I_S gave -85.0 dBc.
+  The model's follower alone gave -85.5 dBc at the same phase.
+* The same cells driven with the macro's own B waveform (its difference only) gave the
+  model's answer, not the macro's. The same cells with the rail diodes, the track cascode,
+  the replicas or the buffer added did not move it either.
+* Driven with the macro's B node as it is, common mode included, they gave the macro's answer
+  within 1.1 dB. B carries 0.6 mV of common mode at f1 + f2 for 36 mV tones, and B' twice as
+  much through its common load resistor. The pair stage alone with ideal bias lines gives
+  17 times less.
+* With 10 pF on VBT in the macro the common mode fell 22 times and the transistors gave
+  -85.0 dBc. The ripple comes through the tails' base line. The tails sit with their
+  base-collector junctions 0.28 V forward and the emitter nodes swing on them.
+
+The model now takes q2 from a single-tone run of the macro at the lower tone and treats it as
+a charge, so it scales with the sum frequency. At tt in fast mode it gives -86.7 dBc. The
+circuit was left as it is: decoupling VBT costs 1 dB of IM3, and VBT's wake-up order was
+tuned for the V_CE rows.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+figure is an estimate. The im3 bench runs .noise of the macro in track and integrates the
+differential output noise from 1 MHz to 200 GHz. All of it folds into the held sample, since
+the sampler's bandwidth is far wider than half the sample rate. The SNR estimate is the
+full-scale output sine (0.6 Vppd at the input, times the gain) over that noise. The kT/C of
+the hold capacitors alone, ``2*k*T/C_hold`` differential, is printed beside it.
+
+Hold-mode estimates
+-------------------
+
+These are first-order charge balances on C_hold, printed by the im3 bench for the datasheet.
+None is held to a limit, and the transistor benches judge the rows.
+
+* Pedestal: the follower's junction carries B's fall, less the first four V_t while it still
+  conducts, onto C_hold, and its diffusion charge leaves through the emitter. It is common mode.
+* Feedthrough: each side keeps ``(C_F - C_R)/C_hold`` of its own B once the replica cancels.
+  The kit draws each npn13G2 instance's area with a 10 % sigma, and the follower and replica
+  are two instances each, which gives the one-sigma figure ``ft_sigma_db``.
+* Droop: the buffer's base current over one hold phase, common mode.
+
+Python
+------
+
+``cowhold.model.im3(corner="ss", mode="fast", f1=0.94e9, f2=0.98e9, vin=0.15)`` returns the
+model's IM3 in dBc from cowhold/parameters.csv. That table is generated by
+``make model-parameters`` from the im3 bench's block runs at every corner and mode
+(tools/runs.toml), and says so in its first line.
