@@ -70,6 +70,7 @@ im3-sweep: benches/vce_max.inc $(NAMED)
 # DATASHEET
 # From the last sign-off run's folder, the model's sweep and the layout picture.
 DATASHEET_RUN ?= build/signoff/cowhold
+DATASHEET_NAME ?=
 
 datasheet:
-	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN)
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) $(if $(DATASHEET_NAME),--name "$(DATASHEET_NAME)")

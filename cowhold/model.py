@@ -3,8 +3,6 @@ import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-import numpy as np
-
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 AREA_SIGMA = 0.10        # the kit's npn13G2 area mismatch, one sigma per instance

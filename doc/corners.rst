@@ -121,7 +121,8 @@ Two cases failed at the crossings on commit 8972123:
   the track edge after a full-scale step, under the 0.35 V of the project row
   follower_headroom. We take the cause to be slow transistors' larger V_BE against the low
   resistors' smaller I·R_L, which leaves less room between B and the rail; that was not
-  checked node by node. Settling itself stays at 0.015 mV. It is listed in signoff/pending.
+  checked node by node. Settling itself stays at 0.015 mV. It is listed in signoff/pending, and
+four attempts at it are recorded in doc/attempts/follower_headroom_ss_passives_fast.rst.
 
 Two circuit changes came after that run, both in the bias block and both inactive while EN
 stays high: a few nA out of the tail reference's PMOS gate in power-down (the start fix), and

@@ -354,7 +354,7 @@ follower cells alone showed the follower's kernels right to 0.5 dB, and showed t
 nodes carry a common-mode second order, 0.6 mV at f1 + f2, which the follower mixes back into
 the difference. It comes through the tails' bias line VBT: with an ideal 10 pF on VBT it fell 22
 times. The model now takes that common mode from a single-tone run at each corner
-(doc/model.rst), and gave -86.7 dBc at tt.
+(doc/model.rst), and gave -86.2 dBc at tt (run I of the README).
 
 The floor deck overwrote the two-tone record
 --------------------------------------------
@@ -373,3 +373,18 @@ same bias. Over the ±20 % sweep r3 is worth a few tens of microvolts of V_BE, a
 deck ran at ngspice's default reltol of 1e-3. The device decks now run at reltol 1e-9 and
 vntol 1e-12, which gave r3 = 9.0e6 V/A³ and -90.0 dBc at B against the transistors' -89.7 dBc
 in the same case, 1.4 dB apart at the output.
+
+The first model fault stopped the simulator instead of the model
+----------------------------------------------------------------
+
+The first planted fault for the model drew the main pair's R_D ten times short (l=16.2u, 220 Ω).
+In the clean-clone `.ci/run` of commit 2790e16 it moved the model's IM3 from -86 to -43 dBc at tt
+and failed im3_model at nine of ten corners and modes (3.4 to 11.8 dB), but at ss in fast mode
+the two-tone transient stopped 0.3 ps before its end with 'Timestep too small' on the input
+pair, which cut the pair off at the tones' peaks. A run that gives no value is no catch, so the
+faults check failed and the verdict was FAIL. The same deck stopped at the same place 0.3 ps
+before the end when the end was moved 20 ps later, and with a stop at 55 ns, so it was not the
+bench's window. The fault is now the tail resistors' size pasted onto R_D (w=1u l=56u, 270 to
+390 Ω). Hand runs of the im3 bench on that netlist at all ten corners and modes finished, moved
+the model's IM3 at tt in fast mode to -51.3 dBc, and failed the row at four of them (ss, ss_hot
+and ff_cold in fast mode, ff_cold in low power, 3.3 to 4.7 dB).

@@ -3,8 +3,10 @@ Model
 
 cowhold/model.py is the design's model of errors and noise. Its main figure is the track-mode
 IM3 of the whole signal path, which the im3 bench holds against a two-tone transient of the
-macro at every corner and both modes. Every parameter comes from block runs at the same corner,
-made by the im3 bench itself, and the bench never reads a stored table.
+macro at every corner and both modes. Every parameter comes from runs that the im3 bench makes
+at the same corner before its transient: single devices and resistors of the blocks at their
+bias, and the macro's operating point, AC response and a single-tone run in track. The bench
+never reads a stored table.
 
 Signal path
 -----------
@@ -50,7 +52,7 @@ Parameters
    * - g1, g2, g3 of follower, buffer and pair device
      - one npn13G2 cell at its current and terminal voltages, V_BE swept over ±20 % of the
        emitter current and fitted to fifth order, then reverted
-     - follower r_e 31.1 Ω, g2 0.117 A/V², g3 -0.29 A/V³ (an ideal junction: 1.50 and 19.4)
+     - follower r_e 31.1 Ω, g2 0.118 A/V², g3 -0.33 A/V³ (an ideal junction: 1.50 and 19.4)
    * - tau_F
      - the same cell's base-emitter capacitance at 0.8 and 1.2 times its current, over the
        change in g_m
@@ -75,7 +77,7 @@ Parameters
 
 The kit's npn13G2 has 28.5 Ω of extrinsic emitter resistance and a knee current of 2.25 mA a
 cell, so at 1 mA a cell its emitter current is far softer than an exponential. The measured
-g3 is even negative. Ideal-junction kernels put the follower 40 dB too high, which is why the
+g3 is even negative. Ideal-junction kernels put the IM3 more than 30 dB too high, which is why the
 block runs measure the expansion instead of taking it from I_c.
 
 The common mode on B
@@ -98,9 +100,35 @@ transistors' -86.0 dBc. Single-device decks showed where the difference came fro
   base-collector junctions 0.28 V forward and the emitter nodes swing on them.
 
 The model now takes q2 from a single-tone run of the macro at the lower tone and treats it as
-a charge, so it scales with the sum frequency. At tt in fast mode it gives -86.7 dBc. The
-circuit was left as it is: decoupling VBT costs 1 dB of IM3, and VBT's wake-up order was
-tuned for the V_CE rows.
+a charge, so it scales with the sum frequency. At tt in fast mode it gives -86.2 dBc (run I of
+the README). The circuit was left as it is: decoupling VBT costs 1 dB of IM3, and VBT's wake-up
+order was tuned for the V_CE rows.
+
+Agreement
+---------
+
+Run I of the README put the model within 3 dB of the transistors at every corner and both
+modes, 2.96 dB at worst (ff, fast). There the model's IM3 at B is 1.8 dB under the transistors'
+and 30° off in phase, and at H 3.9 dB over. At every other point the model's IM3 is 0.1 to
+2.0 dB under the transistors', so there the model is slightly optimistic. The 1.5 dB budget for
+the agreement is not had at ss, ss_hot and ff. We suspect the tails' common mode also mixes
+inside the pair, where the model has only its static cubic, but this was not shown.
+
+IM3 against frequency and current
+---------------------------------
+
+`make im3-sweep` (run on 2026-12-21 at tt in fast mode, extracted core, 27 points, none failed)
+wrote doc/im3_sweep.csv and doc/plots/im3_sweep.png.
+
+* Against frequency the model is flat near -92 dBc up to about 0.4 GHz, where the input pair's
+  static cubic sets it, dips to -93 dBc near 0.6 GHz, where the follower's rising term starts to
+  cancel it, and then climbs by about 16 dB an octave: -85.7 dBc at 0.96 GHz, -74.1 dBc at 1.52
+  GHz, -58.8 dBc at 3 GHz. The transistor points are -92.0, -93.7, -86.0 and -72.5 dBc at
+  0.30, 0.62, 0.94 and 1.50 GHz.
+* Against the follower current a side, at 0.94 and 0.98 GHz, IM3 goes from -51.2 dBc at 0.5 mA
+  to -86.2 dBc at the design's 2.0 mA and -96.4 dBc at 4 mA; IIP3 from 16.1 to 33.6 and
+  38.7 dBm. Each point has its own block run of the follower cell at that current, with
+  C_hold and the rest held at the design's values.
 
 Noise
 -----

@@ -43,11 +43,13 @@ cell gives fast mode, then low power.
      - extracted core
      - 0.363, 0.400 V
 
-Attempt 4 meets the row at this corner. It was not taken into the design. It raises the gain
-by about 28 % (0.47 to about 0.6 at tt), lowers B, H and the outputs by about 0.13 V, and
-makes the hold step I_H·R_L about 0.77 V. Every V_CE row, the buffer sinks' headroom at ss and
-the model's agreement (2.96 dB of 3 at ff in fast mode) would need the whole sign-off run again,
-and only the enable bench at ff_cold was run with it (below). Attempt 3 changes the drawn core.
+Attempt 4 meets the row at this corner but breaks a locked row. `signoff sim` of the enable
+bench at ff_cold with it (extracted core) put 1.528 V (fast) and 1.521 V (low power) on an
+npn13G2, over the specification's 1.5 V for vce_enable, which this design meets with 14 mV to
+spare. The larger load also raises the gain by about 28 % (0.47 to about 0.6 at tt), lowers B,
+H and the outputs by about 0.13 V and makes the hold step I_H·R_L about 0.77 V. Attempt 3
+changes the drawn core and gains only 40 mV.
 
-The row therefore stays open in signoff/pending with the design's figure, 0.267 V. It is not
-shown to be out of reach: a load about 28 % larger reaches it.
+None of the four was taken into the design. Within this architecture the follower's room at
+this crossing is bought with the load drop I_0·R_L, and the enable bench's V_CE at ff_cold
+leaves no room for more. The row stays in signoff/pending with the design's figure, 0.267 V.

@@ -115,6 +115,13 @@ means the drawn core extracted by Magic (capacitance only) with the other blocks
 - Run F: `signoff sim --schematic` of enable and park on every corner, this circuit.
 - Run G: `signoff sim` of tools/runs.toml, enable and park at the four crossed corners
   (extracted), this circuit; its ss_cold_high corner is the ss corner at 3.465 V.
+- Run I (2026-12-21): `signoff sim` of the im3 bench on every corner, both modes (extracted),
+  this circuit, with the model and bench of commit 2790e16.
+- Run J (2026-12-21): the clean-clone `.ci/run` of commit 2790e16. Its spec check passed all
+  33 items, its im3 figures equal run I's, and doc/datasheet.md is generated from its run
+  folder. Its verdict was FAIL only because the first planted fault
+  for the model stopped the simulator at one corner (doc/failures.rst); that fault was
+  replaced.
 
 Run H, the clean-clone `.ci/run` of commit d12f8ac (the circuit of runs E to G), reran every row
 on the extracted core at every corner. Its worst figures are those of the extracted column
@@ -132,6 +139,8 @@ there as in run G. tt is 3.3 V and 27 C.
 | Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | -58.7 dB | -58.7 dB | -58.5 dB (ss, low power, sample 2) | A | -58.3 dB (ss_hot, fast, sample 1) | D |
 | Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.011 mV | 0.027 mV | 0.050 mV (ss_hot, low power) | A | 0.054 mV (ss_hot, low power) | D |
 | Power, tt | ≤ 125 mW, ≤ 36 mW | 59.5 mW | 35.5 mW | typical only | A | 59.5, 35.5 mW | D |
+| Model IM3 against the transistors, 0.15 V per tone | ≤ 3 dB | 0.18 dB | 0.32 dB | 2.96 dB (ff, fast) | I | not run | |
+| Largest npn13G2 V_CE, im3 bench | ≤ 1.5 V | 1.176 V | 1.175 V | 1.260 V (ss, fast) | I | not run | |
 | Largest npn13G2 V_CE, enable bench | ≤ 1.5 V | 1.370 V | 1.344 V | 1.486 V (ff_cold, fast, hold cascode on waking) | E | 1.484 V (ff_cold, low power) | F |
 | The same at ss and 3.465 V | ≤ 1.5 V (project) | | | 1.445 V fast, 1.435 V low power | G | not run | |
 | Largest npn13G2 V_CE, other locked benches | ≤ 1.5 V | 1.198 V | 1.194 V | 1.284 V (feedthrough, ss, sample 5) | A | 1.287 V (feedthrough, ss, sample 5) | D |
@@ -146,6 +155,25 @@ there as in run G. tt is 3.3 V and 27 C.
 | Start with no starting guess, clock in hold | ≤ 1 %FS (project) | 0.0013 %FS | 0.0016 %FS | 0.0030 %FS (ff_cold, low power, EN low at time zero) | C | 0.0030 %FS (ff_cold, low power) | D |
 | Largest V_CE through that start | ≤ 1.5 V (project) | 1.478 V | 1.464 V | 1.490 V (ff_cold, fast, EN low at time zero, hold cascode) | C | 1.493 V (ff_cold, fast) | D |
 | Largest V_CE, EN dropped and raised with the clock parked | ≤ 1.5 V (project) | 1.319 V | 1.317 V | 1.456 V (ff_cold, low power, input cascode) | E | 1.458 V (ff_cold, low power) | F |
+
+The model and the transistors, two tones of 0.15 V each (0.94 and 0.98 GHz fast, 0.22 and
+0.26 GHz low power), run I on the extracted core. The IM3 is the worse product over the mean
+tone, and floor_dbc, the same deck on an ideal path, is -180.5 dBc fast and -202.2 dBc low
+power at every corner. doc/model.rst describes the model and its block runs.
+
+| Corner | Fast: transistors | Model | Error | Low power: transistors | Model | Error |
+|---|---|---|---|---|---|---|
+| tt | -86.0 dBc | -86.2 dBc | 0.18 dB | -90.7 dBc | -91.0 dBc | 0.32 dB |
+| ss | -79.0 dBc | -81.0 dBc | 1.98 dB | -86.3 dBc | -87.7 dBc | 1.39 dB |
+| ss_hot | -81.4 dBc | -83.1 dBc | 1.69 dB | -94.9 dBc | -96.9 dBc | 2.02 dB |
+| ff | -93.8 dBc | -90.8 dBc | 2.96 dB | -92.3 dBc | -92.4 dBc | 0.13 dB |
+| ff_cold | -83.0 dBc | -84.3 dBc | 1.35 dB | -85.2 dBc | -86.2 dBc | 0.98 dB |
+
+The model's IIP3 is 31.0 to 38.9 dBm (ss fast to ss_hot low power, into 100 Ω differential).
+Its noise estimate, from .noise of the track-mode circuit integrated from 1 MHz to 200 GHz at
+the output, is 0.61 to 0.87 mV rms, an SNR at full scale of 40.4 dB (ff, fast) to 45.9 dB
+(ff_cold, low power) and 41.9 dB at tt in fast mode. The kT/C of the hold capacitors alone is
+0.10 to 0.13 mV. These are estimates, since ngspice has no periodic noise analysis.
 
 The DC gain from INP/INN to OUTP/OUTN is 0.468 at tt and spans 0.382 (ss_hot) to 0.620 (ff_cold,
 low power), because R_L is rppd and R_D is rsil (function bench, run A).
@@ -165,12 +193,18 @@ Some margins asked for in this version are not had:
 - Low-power power is 35.5 mW at tt, under the 36 mW limit but not under the 34.2 mW margin.
   Halving the cascode-base paths' current saved 1.27 mW but pushed the hold cascode past 1.5 V
   on waking, so it was taken back (doc/failures.rst).
+- The model agrees with the transistors within 2.96 dB at ff in fast mode, inside the
+  specification's 3 dB but not the 1.5 dB asked for. At ff the model's IM3 at H is 3.9 dB above
+  the transistors'; the cause was not found.
+- The noise estimate gives an SNR of 40.4 to 45.9 dB at full scale, under the 47 dB target.
+  The hold capacitors' kT/C is 0.10 to 0.13 mV of the 0.61 to 0.87 mV, so most of it is the
+  circuit's own noise over the track bandwidth; it was not broken down by device.
 - One crossed corner misses (doc/corners.rst): the follower headroom at ss with fast passives
-  (0.267 V).
+  (0.267 V). Four attempts are recorded in doc/attempts/. A load 28 % larger meets it at that
+  corner but puts 1.528 V on an npn13G2 in the enable bench at ff_cold, so it was not taken.
 
-signoff/pending lists that crossed miss and every other open item, with the model, the im3
-bench, im3-sweep and the datasheet, which are not built yet. The margins above are not rows of
-the specification, so they are not on that list.
+signoff/pending lists that crossed miss. The margins above are not rows of the specification,
+so they are not on that list.
 
 ## Setting up and running
 
@@ -188,9 +222,15 @@ make test         # the Python tests, the layout, then signoff run on both confi
 `make corners` runs the whole sign-off with the corners and mismatch. Two make targets run
 outside CI and record their figures in doc/corners.rst: `make crossed` runs the short benches
 at four crossed corners, and `make input-hd3` runs the input stage's HD3 at ff_cold, both from
-tools/runs.toml. `make im3-sweep` and `make datasheet` are not built yet and say so. CI runs
-`.ci/run`, which sets up a virtual environment and calls `make test`. gdstk is the layout
-script's only package beyond numpy and scipy.
+tools/runs.toml. Three more run outside CI. `make model-parameters` runs the im3 bench's block
+runs alone at every corner and mode and writes cowhold/parameters.csv, which
+`cowhold.model.im3(corner="ss", mode="fast", f1=0.94e9, f2=0.98e9, vin=0.15)` reads.
+`make im3-sweep` writes the model's IM3 and IIP3 against the follower current and the tone
+frequency, with transistor points, to doc/im3_sweep.csv and doc/plots/im3_sweep.png.
+`make datasheet` writes doc/datasheet.md and its plots from the last sign-off run's folder
+(DATASHEET_RUN, build/signoff/cowhold by default). CI runs `.ci/run`, which sets up a virtual
+environment and calls `make test`. gdstk (layout) and matplotlib (plots) are the only packages
+beyond numpy and scipy.
 
 ## Files
 
@@ -199,8 +239,8 @@ script's only package beyond numpy and scipy.
 | circuit/ | one block a file, hand-written SPICE subcircuits |
 | layout/ | the gdstk script that draws the core |
 | benches/ | plain ngspice decks, one a figure family; benches/vce_*.inc are written by tools/make_vce.py |
-| cowhold/ | Python: coherent FFT and SFDR (spectrum), sampling and sine fit (sampling), bench post-processing (post) |
+| cowhold/ | Python: coherent FFT and SFDR (spectrum), sampling and sine fit (sampling), bench post-processing (post), the model (model), the im3 command bench (im3_bench), and the model's generated parameter table (parameters.csv) |
 | signoff/ | the locked limits, the configurations of the whole macro (cowhold.toml) and of the drawn core (core.toml), and the pending list |
-| tools/ | generators of the V_CE includes and of the named core extraction, and the configuration of the runs outside CI |
-| doc/ | the design review table, the design failures met, the runs outside CI (corners.rst), and a picture of the core layout |
+| tools/ | generators of the V_CE includes, of the named core extraction, of the IM3 sweep and of the datasheet, and the configuration of the runs outside CI |
+| doc/ | the design review table, the design failures met, the model (model.rst), the runs outside CI (corners.rst), recorded attempts, the generated datasheet, IM3 sweep and plots, and a picture of the core layout |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
