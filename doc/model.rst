@@ -45,7 +45,7 @@ Parameters
 
    * - Parameter
      - Block run
-     - tt, fast (im3 bench)
+     - tt, fast (run I of the README, extracted core)
    * - I_c, I_0, alpha, buffer current
      - operating point of the macro in track, clock parked
      - 2.007 mA, 0.992 mA, 0.9985, 3.15 mA
@@ -84,7 +84,9 @@ The common mode on B
 --------------------
 
 The first model had no common-mode term. At tt in fast mode it gave -83.4 dBc against the
-transistors' -86.0 dBc. Single-device decks showed where the difference came from:
+transistors' -86.0 dBc. Decks run by hand at tt in fast mode on 2026-12-21, with the kit's
+devices and the macro's extracted-core netlist where the macro was used, showed where the
+difference came from:
 
 * Two follower cells driven from an ideal source onto an ideal 621 fF and I_S gave -85.0 dBc.
   The model's follower alone gave -85.5 dBc at the same phase.

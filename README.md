@@ -122,6 +122,9 @@ means the drawn core extracted by Magic (capacitance only) with the other blocks
   folder. Its verdict was FAIL only because the first planted fault
   for the model stopped the simulator at one corner (doc/failures.rst); that fault was
   replaced.
+- Run K (2026-12-21): the clean-clone `.ci/run` of commit 3080b65, with the replaced fault.
+  SIGNOFF PASS on both configurations (spec 33 of 33, faults 2 of 2), the same im3 figures
+  as runs I and J.
 
 Run H, the clean-clone `.ci/run` of commit d12f8ac (the circuit of runs E to G), reran every row
 on the extracted core at every corner. Its worst figures are those of the extracted column
