@@ -1,39 +1,53 @@
-PYTHON ?= python3
-JOBS ?= 8
+VENV := build/venv
+READY := $(VENV)/installed
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
 CONFIG := signoff/cowhold.toml
 BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable start park im3
 NAMED := build/extracted/core_named.spice
 
+# signoff runs the benches' post-processing and the im3 bench as python3 from the PATH, so the
+# virtual environment goes first on the PATH of every recipe.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: typical corners layout crossed input-hd3 model-parameters im3-sweep datasheet test pytest vce $(BENCHES)
 
-typical: $(BENCHES)
+typical: benches/vce_max.inc $(NAMED) | $(READY)
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/typical
 
-$(BENCHES): benches/vce_max.inc $(NAMED)
-	signoff sim $(CONFIG) $@ --corner tt
+$(BENCHES): benches/vce_max.inc $(NAMED) | $(READY)
+	signoff sim $(CONFIG) $@ --corner tt -j $(JOBS)
 
-corners: benches/vce_max.inc $(NAMED)
+corners: benches/vce_max.inc $(NAMED) | $(READY)
 	signoff run $(CONFIG) -j $(JOBS)
 
-benches/vce_max.inc benches/vce_save.inc: tools/make_vce.py circuit/*.spice
+benches/vce_max.inc benches/vce_save.inc: tools/make_vce.py circuit/*.spice | $(READY)
 	$(PYTHON) tools/make_vce.py
 
 vce: benches/vce_max.inc
 
-pytest:
+pytest: | $(READY)
 	$(PYTHON) -m pytest -q tests
+
+# PYTHON ENVIRONMENT
+# The venv is made only when it is absent, because python3 on this PATH is its own once it exists.
+$(READY): pyproject.toml
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
 
 # DRAWN CORE
 # signoff names only an npn13G2 that is alone on its nets, so the paired ones get their
 # schematic names back before the benches probe them.
-layout:
+layout: | $(READY)
 	$(PYTHON) layout/core.py
 	signoff extract signoff/core.toml core
 	$(PYTHON) tools/name_twins.py
 
-$(NAMED): layout/core.py circuit/core.spice tools/name_twins.py
-	$(MAKE) layout PYTHON=$(PYTHON)
+$(NAMED): layout/core.py circuit/core.spice tools/name_twins.py | $(READY)
+	$(MAKE) layout
 
-test: pytest benches/vce_max.inc layout
+test: pytest benches/vce_max.inc layout | $(READY)
 	mkdir -p build
 	signoff run signoff/core.toml -j $(JOBS) | tee build/signoff-core.log
 	tail -n 1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
@@ -47,11 +61,11 @@ RUNS := tools/runs.toml
 CROSSED := ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow
 SHORT := function track_ac settle feedthrough enable start park
 
-crossed: benches/vce_max.inc $(NAMED)
+crossed: benches/vce_max.inc $(NAMED) | $(READY)
 	mkdir -p build
 	signoff sim $(RUNS) $(SHORT) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed 2>&1 | tee build/crossed.log
 
-input-hd3: benches/vce_max.inc $(NAMED)
+input-hd3: benches/vce_max.inc $(NAMED) | $(READY)
 	signoff sim $(RUNS) input_hd3 --corner ff_cold -j $(JOBS)
 
 # MODEL
@@ -59,11 +73,11 @@ input-hd3: benches/vce_max.inc $(NAMED)
 # at every corner and mode; the im3 bench itself makes its own and never reads the table.
 MODEL_CORNERS := tt,ss,ss_hot,ff,ff_cold
 
-model-parameters: benches/vce_max.inc $(NAMED)
+model-parameters: benches/vce_max.inc $(NAMED) | $(READY)
 	signoff sim $(RUNS) model_parameters --corner $(MODEL_CORNERS) --at lp=0,1 -j $(JOBS) --out build/model_parameters
 	$(PYTHON) -m cowhold.im3_bench collect build/model_parameters cowhold/parameters.csv
 
-im3-sweep: benches/vce_max.inc $(NAMED)
+im3-sweep: benches/vce_max.inc $(NAMED) | $(READY)
 	signoff sim $(RUNS) im3_sweep --corner tt --at lp=0 --out build/im3_sweep
 	$(PYTHON) tools/im3_sweep.py collect build/im3_sweep doc/im3_sweep.csv doc/plots/im3_sweep.png
 
@@ -72,5 +86,5 @@ im3-sweep: benches/vce_max.inc $(NAMED)
 DATASHEET_RUN ?= build/signoff/cowhold
 DATASHEET_NAME ?=
 
-datasheet:
+datasheet: | $(READY)
 	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) $(if $(DATASHEET_NAME),--name "$(DATASHEET_NAME)")

@@ -27,10 +27,11 @@ save i(vcc) v(en) v(mode) v(inp_s) v(inn_s) v(clkp) v(clkn)
 .include vce_save.inc
 run
 
-* power-down current, settled
+* supply current 25 to 40 ns into power-down, while the tails still ramp down; the settled
+* figure is the start bench's
 meas tran ioff avg i(vcc) from=$&pd_from to=$&pd_to
-let pd_ua = -ioff*1e6
-print pd_ua
+let pd_entry_ua = -ioff*1e6
+print pd_entry_ua
 
 let vout = v(outp)-v(outn)
 let vin = v(inp_s)-v(inn_s)

@@ -24,9 +24,15 @@ RCLKN clkn_s clkn 50
 .tran 2p {tstop}
 
 .control
-save v(inp_s) v(inn_s) v(clkp) v(clkn)
+save v(inp_s) v(inn_s) v(clkp) v(clkn) i(vcc)
 .include vce_save.inc
 run
+
+* supply current at the operating point, settled in power-down when EN starts low
+meas tran isupply avg i(vcc) from=0 to=1n
+let pd_ua = -isupply*1e6
+print pd_ua
+
 let vout = v(outp)-v(outn)
 let vin = v(inp_s)-v(inn_s)
 let vclk = v(clkp)-v(clkn)

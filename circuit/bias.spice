@@ -1,6 +1,6 @@
 * cowhold bias network
 
-.subckt bias VCC GND IREF MODE EN VGN VGF VCB VCT VBC VBT
+.subckt bias VCC GND IREF MODE EN VGN VGF VCB VCT VBC VTS
 
 * REFERENCE
 XMREF IREF IREF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ two units for 100 uA, 50 uA a unit
@@ -54,25 +54,22 @@ XMFD VGF VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36
 XMPD VGF MODE GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CASCODE BASES
-* VCB follows the load drop: a mirrored copy of I_0*R_L plus a fixed 0.24 V. The input and hold
-* cascodes then keep their V_CE through every partial-current state of a wake-up.
+* VCB sits a mirrored drop plus a fixed fraction of VCC below VCC. With the mirror off it rests at
+* 0.83*VCC, the level the weak divider holds in power-down, so VCB does not move as the stiff path
+* joins. The mirror runs only once the tails are nearly up: with B still near VCC, a VCB lower than
+* 0.83*VCC put over 1.5 V across the input cascodes as the tails ramped.
 XMPCB VCBT STIFFOFF VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ on while EN is high or the tails run
-XRCB1 VCBT VCB GND rppd w=2u l=10u           $ 1.33 kohm, with the switch 2.5*R_L
-XMCB VCB VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ about 0.3 mA at its V_DS of 2.4 V, so its drop tracks I_0*R_L
-XRCB2 VCB VCBD GND rppd w=1u l=55.8u         $ 14.5 kohm, 0.17 mA in R_CB1 gives the 0.24 V
+XRCB1 VCBT VCB GND rppd w=1u l=20.2u         $ 5.33 kohm
+XMCB VCB VGN VCBS GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 60 uA, 0.32 V in R_CB1
+XMCBS VCBS TAILSUP GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRCB2 VCB VCBD GND rppd w=1u l=100.5u        $ 26.2 kohm, R_CB2/(R_CB1+R_CB2) = 0.83
 XMNCB VCBD STIFFON GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCB VCB GND cap_cmim w=20u l=20u
-* While the tails wake, VCB would sit near VCC - 0.24 V and put 1.58 V across the input pair
-* (ff, bottom of the input swing). This follower caps VCB near 0.82*VCC until the mirror takes over.
-* The clamp is switched off with the stiff paths. Left on in power-down, its subthreshold
-* current pulled VCB 0.3 V below the level it had reached, and the cascode emitters followed.
-XMCL CLAMPD VGCL VCB VCC sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=134u pd=134u       $ wide, to take 0.3 mA at little overdrive
-XMCLS CLAMPD STIFFON GND GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 0.4 mA at under 0.1 V
 
-* Switch cascode base, stiff for 12 uA of base current while enabled.
+* Switch cascode base, stiff for 12 uA of base current while enabled (60 mV).
 XMPCT VCTT STIFFOFF VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XRCT1 VCTT VCT GND rppd w=1u l=14.9u         $ 3.93 kohm, 4 kohm with the switch
-XRCT2 VCT VCTD GND rppd w=1u l=30.7u         $ 8 kohm, VCT = 0.67*VCC
+XRCT1 VCTT VCT GND rppd w=1u l=30u           $ 7.87 kohm, 8 kohm with the switch
+XRCT2 VCT VCTD GND rppd w=1u l=61.3u         $ 16 kohm, VCT = 0.67*VCC
 XMNCT VCTD STIFFON GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCT VCT GND cap_cmim w=20u l=20u
 
@@ -86,45 +83,24 @@ XCBC VBC GND cap_cmim w=20u l=20u
 * POWER-DOWN HOLD
 * Weak always-on dividers keep every cascode base near its operating level with EN low, when
 * no base current flows, so no V_CE rises toward VCC.
-XRWCB1 VCC VCB GND rppd w=1u l=65.3u         $ 16.9 kohm, VCB = 0.82*VCC, near the level the clamp leaves it at
-XRWCB2 VCB VGCL GND rppd w=1u l=105u         $ 27.2 kohm
-XRWCB3 VGCL GND GND rppd w=1u l=192.4u       $ 49.8 kohm, VGCL = 0.53*VCC sets the clamp
-XRWCT1 VCC VCT GND rppd w=1u l=154.5u        $ 40 kohm, VCT = 0.67*VCC
-XRWCT2 VCT GND GND rppd w=1u l=309.3u        $ 80 kohm
+XRWCB1 VCC VCB GND rppd w=1u l=130.3u        $ 33.9 kohm, VCB = 0.83*VCC, where the stiff path rests
+XRWCB2 VCB GND GND rppd w=1u l=634u          $ 165 kohm
+XRWCT1 VCC VCT GND rppd w=1u l=307.4u        $ 80 kohm, VCT = 0.67*VCC
+XRWCT2 VCT GND GND rppd w=1u l=615u          $ 160 kohm
 XRWBC VBC GND GND rppd w=1u l=967u           $ 250 kohm, 10 uA
 
-* TAIL REFERENCE
-* The input stage's npn13G2 tails mirror this diode, which a PMOS copy of IREF feeds. The diode
-* runs at a fifth of a tail cell's current, and the V_BE step between them is close to PTAT.
-* The emitter resistors are rsil on both sides because its large TC1 nearly cancels that drift.
-XMTC DTC VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 50 uA copy of IREF
-XRTC PTC DTC GND rppd w=1u l=78u             $ 20 kohm takes the copy's V_DS down near its diode's
-XMPTD PTC PTC VCC VCC sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ small gates, so the tails wake with VGN
-XMPT PTO PTC VCC VCC sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ twice its diode, 100 uA into the reference
-XRTO PTO VBT GND rppd w=1u l=29u             $ 7.5 kohm, the same for the PMOS output
-* VBT has no capacitor. The tails' signal currents cancel there, and 0.6 pF on VBT held the
-* tails off for 15 ns after VGN woke, while the cascodes saw B near VCC.
-XQTD VBT VBT ETD GND npn13G2 selft=0                 $ one cell at a fifth of a tail cell's current
-XRTD ETD GND GND rsil w=0.5u l=206u          $ 2.8 kohm, 0.25 V: the tails' 0.2 V plus the V_BE step of a fifth of their current
-* Once the stiff paths are off, VBT rests on a small NMOS diode that a trickle of a few hundred
-* nA holds near 0.2 to 0.6 V. The tails then carry nA when hot and almost nothing when cold.
-* The PMOS gate is not pulled up: it rests a few hundred mV below VCC (XMTKS below). Pulled all
-* the way to VCC, it took the copy 8 ns after VGN woke to bring it back down a threshold, and the
-* tails woke late while the VCB mirror ran ahead.
-* With no tail current at all the input pair's emitters float up to the input's peak less a
-* leakage V_BE, and the tails saw 1.55 V of V_CE at ff and ss_hot. A constant trickle in the
-* tails instead puts 1.55 V on the input cascodes at ff_cold.
-* The trickle source is always on. Gated by EN, its channel charge kicked VBT to 1.4 V.
-XMTK VBT GND VCC VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ long, for 0.15 to 0.35 uA
-XMTRS VBT STIFFB DTK GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTH DTK DTK GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ wide, for a low V_GS at a trickle
-* In power-down the trickle diode also sinks a fortieth of its current from the PMOS copy's gate.
-* With no path there, the copy's gate had no DC level with EN low, and a start in power-down at
-* ss_hot found no operating point. A few nA keep the gate a few hundred mV below VCC, as before.
-XMTKS DTC DTK GND GND sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ 1/40 of the trickle diode, off while the tails run
-* While the tails run, the diode's drain is grounded. Left to the leakage of the open switch above
-* it, the node had no DC path, and the operating point failed in half of the mismatch runs at ss
-* and ff_cold.
-XMTG DTK STIFFON GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* TAIL SWITCHES
+* The input stage's tails switch with the mirrors: on once VGN is up, off once it has died, so the
+* load drop, VCB and the tails move together. The switches' gates are charged and discharged by
+* about 6 uA, so the tails ramp over a few ns and every cascode emitter follows its base. Switched
+* in 0.2 ns, the tails pulled the input pair's emitters down before C1 had moved, and Q1 saw 1.6 V.
+XMTW1 VTS TAILSOFF VCC VCC sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ about 6 uA into 0.25 pF
+XMTW2 VTS TAILSOFF GND GND sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* TAILSUP rises once the ramp is past half of VCC, when the tails carry about 95 % of their current.
+XMTX1 TAILSX VTS VCC VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTX2 TAILSX VTS GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTY1 TAILSUP TAILSX VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTY2 TAILSUP TAILSX GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias

@@ -1,6 +1,6 @@
 * cowhold input stage and its replica
 
-.subckt input_stage VCC GND INP INN BP BN BRP BRN VCB VBT
+.subckt input_stage VCC GND INP INN BP BN BRP BRN VCB VTS
 
 * Self-heating is off in every npn13G2 cell. The kit's thermal model gave NaN in the operating
 * point at -40 C and at zero current (a start in hold, EN low). A cell's thermal time constant
@@ -10,50 +10,55 @@
 * MAIN PAIR
 XQ1P C1P INP E1P GND npn13G2 selft=0                 $ 1 mA in one Nx=1 cell, fT near its peak
 XQ1N C1N INN E1N GND npn13G2 selft=0
-XRD E1P E1N GND rsil w=0.5u l=162u           $ 2.2 kohm, I_0*R_D = 2.2 V keeps i(R_D) under 0.3*I_0 at ff_cold
 
-* TAILS
-* Two npn13G2 cells a side put about 8 fF on the emitter node, far from bypassing R_D. At
-* 0.5 mA a cell they stay out of quasi-saturation with E1 down to 0.45 V at ss. One cell at
-* 1 mA would load E1 with 1 mS at 0.35 V.
-XQT1P E1P VBT ET1P GND npn13G2 selft=0
-XQT2P E1P VBT ET2P GND npn13G2 selft=0
-XQT1N E1N VBT ET1N GND npn13G2 selft=0
-XQT2N E1N VBT ET2N GND npn13G2 selft=0
-XRT1P ET1P GND GND rsil w=1u l=56u           $ 400 ohm, 0.2 V at 0.5 mA
-XRT2P ET2P GND GND rsil w=1u l=56u
-XRT1N ET1N GND GND rsil w=1u l=56u
-XRT2N ET2N GND GND rsil w=1u l=56u
+* RESISTIVE TAILS
+* Each emitter goes to ground through its half of the degeneration, so the tails' noise is the
+* degeneration's own. The common node carries no differential signal, so the switch that cuts
+* the current in power-down adds neither noise nor capacitance to the difference.
+XREP E1P TP GND rppd w=2u l=4.81u            $ 660 ohm, the input common mode less V_BE sets 1.08 mA
+XREN E1N TP GND rppd w=2u l=4.81u
+XMTP TP VTS GND GND sg13_hv_nmos w=10u l=0.45u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 20 ohm, 5 % of the tail
 
 * CASCODES
 * INP pulls its own collector down, so it drives BN and the path stays non-inverting.
-XQ2P BN VCB C1P GND npn13G2 selft=0                  $ holds Q1 V_CE near 0.6 V
+XQ2P BN VCB C1P GND npn13G2 selft=0                  $ Q1 V_CE is VCB less the input, 0.85 V at tt
 XQ2N BP VCB C1N GND npn13G2 selft=0
+* A trickle through each cascode holds C1 near VCB - V_BE in power-down. With no current, C1 rose
+* 0.5 V above that level, and as the tails ramped on waking the side with the lower input saw its
+* emitter pulled down through the tails before its own collector had moved (1.6 V at ff_cold).
+XMKP C1P VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ 2 to 3.5 uA
+XMKN C1N VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LOADS
-XRLP VCC BP GND rppd w=2u l=4u               $ 550 ohm, I_0*R_L = 0.55 V sets the follower's V_CE
-XRLN VCC BN GND rppd w=2u l=4u
+* R_L and the tails are both rppd, so the gain is a resistor ratio and the load drop follows the
+* input common mode less V_BE.
+XRLP VCC BP GND rppd w=2u l=4.04u            $ 560 ohm, pair gain 0.78, I_0*R_L 0.6 V for the followers' V_CE
+XRLN VCC BN GND rppd w=2u l=4.04u
 
 * REPLICA PAIR
-* Same devices and loads as the main pair, so B' has the B node's gain and pole.
+* Same devices, tails and loads as the main pair, so B' has the B node's gain and pole.
 XQ1RP C1RP INP E1RP GND npn13G2 selft=0
 XQ1RN C1RN INN E1RN GND npn13G2 selft=0
-XRDR E1RP E1RN GND rsil w=0.5u l=162u
-XQT1RP E1RP VBT ET1RP GND npn13G2 selft=0
-XQT2RP E1RP VBT ET2RP GND npn13G2 selft=0
-XQT1RN E1RN VBT ET1RN GND npn13G2 selft=0
-XQT2RN E1RN VBT ET2RN GND npn13G2 selft=0
-XRT1RP ET1RP GND GND rsil w=1u l=56u
-XRT2RP ET2RP GND GND rsil w=1u l=56u
-XRT1RN ET1RN GND GND rsil w=1u l=56u
-XRT2RN ET2RN GND GND rsil w=1u l=56u
+XRERP E1RP TR GND rppd w=2u l=4.81u
+XRERN E1RN TR GND rppd w=2u l=4.81u
+XMTR TR VTS GND GND sg13_hv_nmos w=10u l=0.45u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XQ2RP BRN VCB C1RP GND npn13G2 selft=0
 XQ2RN BRP VCB C1RN GND npn13G2 selft=0
-XRLRP VRC BRP GND rppd w=2u l=4u
-XRLRN VRC BRN GND rppd w=2u l=4u
+XMKRP C1RP VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKRN C1RN VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRLRP VRC BRP GND rppd w=2u l=4.04u
+XRLRN VRC BRN GND rppd w=2u l=4.04u
 
-* The common resistor carries 2*I_0 and drops (I_H + 50 uA)*R_L, so B' sits at B's hold level in both phases.
-XRC VCC VRC GND rppd w=4u l=4.59u            $ 316 ohm, 2 mA * 316 ohm = (I_H + keep-alive) * R_L
+* The common resistor carries 2*I_0 and drops (I_H + 10 uA)*R_L, so B' sits at B's hold level in both phases.
+XRC VCC VRC GND rppd w=4u l=4.18u            $ 289 ohm, 2*I_0*R_C = (I_H + keep-alive)*R_L
+
+* BANDWIDTH
+* B's pole is set for a track bandwidth of about 6 GHz at tt and 4.5 GHz at ss_hot, not for the
+* most the devices give, since the input stage's noise is sampled over it.
+XCBP BP GND cap_cmim w=2.6u l=2.6u           $ 10.6 fF
+XCBN BN GND cap_cmim w=2.6u l=2.6u
+XCBRP BRP GND cap_cmim w=2.6u l=2.6u
+XCBRN BRN GND cap_cmim w=2.6u l=2.6u
 
 * WIRE LOADS
 XCWBP BP GND cparasitic c=5f

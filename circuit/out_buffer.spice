@@ -31,10 +31,10 @@ XQBD2N VCC VCC DBN GND npn13G2 selft=0
 XQBD3N VCC VCC DBN GND npn13G2 selft=0
 
 * SINKS
-XMBP OUTP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=12 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 0.6 mA in both modes
-XMBFP OUTP VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=48 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 2.4 mA more in fast mode
-XMBN OUTN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=12 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMBFN OUTN VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=48 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMBP OUTP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 0.5 mA in both modes
+XMBFP OUTP VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=50 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 2.5 mA more in fast mode
+XMBN OUTN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMBFN OUTN VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=50 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * WIRE LOADS
 XCWOP OUTP GND cparasitic c=10f

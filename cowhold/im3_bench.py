@@ -9,6 +9,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from . import model
+from . import noise as noise_parts
 from .sampling import read_wrdata
 from .spectrum import RecordError, im3_dbc
 
@@ -158,8 +159,17 @@ def phasors(time, values, frequency, harmonics=3):
     return [complex(solution[2 * k - 1], -solution[2 * k]) for k in range(1, harmonics + 1)]
 
 
-def common_mode_q2(folder, f1):
-    """Common-mode second order at B per volt squared of input, as a charge: C2(s1, s2) = q2*(s1 + s2)."""
+def common_mode_k2(folder):
+    """Static common-mode second order at B per volt squared of differential input."""
+    table = read_wrdata(folder / "cm_static.txt", 2)
+    drive, common = table[:, 0], table[:, 1]
+    if len(drive) < 9 or drive.min() > -0.1 or drive.max() < 0.1:
+        raise RecordError("the static common-mode sweep is too short")
+    return np.polynomial.polynomial.polyfit(drive, common, 4)[2]
+
+
+def common_mode_q2(folder, f1, k2):
+    """The rest of the common-mode second order at B, as a charge: C2(s1, s2) = k2 + q2*(s1 + s2)."""
     table = read_wrdata(folder / "single_tone.txt", 4)
     time = table[:, 0]
     window = time >= SINGLE_WARM_S
@@ -168,7 +178,7 @@ def common_mode_q2(folder, f1):
     tone = -1j * TONE_V                       # the source is TONE_V*sin(w*t)
     second = phasors(time[window], table[window, 3], f1)[1]
     kernel = 2 * second / tone**2
-    return kernel / (2j * 2 * math.pi * f1)
+    return (kernel - k2) / (2j * 2 * math.pi * f1)
 
 
 def emitter_load(tau_f, r_e, phase, omega):
@@ -205,17 +215,20 @@ def block_parameters(runner, lp, temp_c):
 
     _, (q1, _, q3) = device(runner, "pair", op["i_0"], 1, op["v_in"], op["v_c1"])
     # the input stage's own resistor lines, moved onto the deck's nodes
-    lines = instances(runner.netlist, "input_stage", ("XRD", "XRLP"))
-    extra = [" ".join(["XRD", "d", "0", "0"] + lines["XRD"][4:]),
+    # each emitter's tail resistor is half of the differential degeneration R_D
+    lines = instances(runner.netlist, "input_stage", ("XREP", "XRLP"))
+    extra = [" ".join(["XREP", "e", "0", "0"] + lines["XREP"][4:]),
              " ".join(["XRLP", "l", "0", "0"] + lines["XRLP"][4:])]
     log = runner.run("resistors.sp", "resistors", macro=False, extra=extra)
-    r_d, r_l = printed(log, "r_d", "resistors"), printed(log, "r_l", "resistors")
+    r_d, r_l = 2 * printed(log, "r_e", "resistors"), printed(log, "r_l", "resistors")
     c_b = math.tan(-np.angle(b)) / (omega * r_l)
 
-    # common mode on B from one tone
+    # common mode on B, static from a sweep and the rest from one tone
+    runner.run("cm_static.sp", "cm_static")
+    k2 = common_mode_k2(runner.folder)
     runner.run("single_tone.sp", "single_tone", params={"f1": f1})
-    q2 = common_mode_q2(runner.folder, f1)
-    stage = model.InputStage(op["i_0"], r_d, r_l, c_b, q1, q3, op["alpha"], q2.real, q2.imag)
+    q2 = common_mode_q2(runner.folder, f1, k2)
+    stage = model.InputStage(op["i_0"], r_d, r_l, c_b, q1, q3, op["alpha"], q2.real, q2.imag, k2)
 
     return model.Parameters(stage, follower, buffer, temp_c, c_je_hold, beta_buffer, HOLD_S[lp])
 
@@ -280,7 +293,15 @@ def main():
 
     # noise
     log = runner.run("noise.sp", "noise")
-    noise = printed(log, "onoise_total", "noise")
+    noise = printed(re.split(r"^onoise_hold", log, flags=re.MULTILINE)[0], "onoise_total", "noise")
+    noise_hold = printed(log, "onoise_hold", "noise")
+    parts = noise_parts.breakdown(folder / noise_parts.SPECTRA, [runner.netlist, folder / "top.spice"], noise)
+    (folder / "noise_devices.txt").write_text("".join(
+        f"{name} {kind} {block} {share:.3g}\n" for name, kind, block, share in noise_parts.top_devices(parts, 10)))
+
+    # the buffer's own devices are the part of the output noise that is not held
+    buffer_share = parts.shares("block")["out_buffer"] / 100
+    held = noise_hold * buffer_gain
 
     figures = {
         "im3_tran_dbc": im3_tran,
@@ -294,8 +315,12 @@ def main():
         "im3_h_model_dbc": model.im3_db(model.path_to_hold(params), f1, f2, TONE_V),
         "noise_out_uv": noise * 1e6,
         "snr_estimate_db": model.snr_db(params, noise),
+        "noise_hold_uv": noise_hold * 1e6,
+        "noise_sampled_uv": noise * math.sqrt(1 - buffer_share) * 1e6,
+        "noise_buffer_uv": noise * math.sqrt(buffer_share) * 1e6,
         "vce_max_v": vce_max,
     }
+    figures.update(noise_parts.figures(parts))
     for name, value in model.summary(params, f1, f2, TONE_V).items():
         figures.setdefault(name, value)
     model.write_table(folder / "parameters.csv", [(os.environ["SIGNOFF_CORNER"], lp, params)])
@@ -313,5 +338,5 @@ if __name__ == "__main__":
             main()
         else:
             sys.exit("usage: python3 -m cowhold.im3_bench [parameters | collect RUN_FOLDER TABLE]")
-    except (BenchError, RecordError, model.ParameterError, KeyError, OSError) as error:
+    except (BenchError, RecordError, model.ParameterError, noise_parts.NoiseError, KeyError, OSError) as error:
         sys.exit(f"im3: {error}")

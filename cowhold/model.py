@@ -78,12 +78,14 @@ class Follower:
 
 
 # INPUT STAGE
-# A degenerated pair with a tail a side: the current through R_D is exactly the differential
-# current, so the pair is odd. With each side's V_BE(I_0 + i) = V_BE + r1*i + r2*i**2 + r3*i**3,
+# A degenerated pair whose emitters each go to a common node through half of R_D. That node
+# carries no difference, so the difference sees R_D between the emitters and the pair is odd:
+# with each side's V_BE(I_0 + i) = V_BE + r1*i + r2*i**2 + r3*i**3,
 #   v_in = (R_D + 2*r1)*i + 2*r3*i**3,
 # and the loads R_L with the node capacitance C_B turn 2*alpha*i into the differential B voltage.
-# Both B nodes also carry a common-mode second order, q2*(s_a + s_b) per volt squared of input,
-# which a follower's own second order mixes back into the difference.
+# Both B nodes also carry a common-mode second order, k2 + q2*(s_a + s_b) per volt squared of
+# input: a static part from each side's own r2, and a part that grows with frequency. A
+# follower's own second order mixes it back into the difference.
 
 @dataclass(frozen=True)
 class InputStage:
@@ -96,6 +98,7 @@ class InputStage:
     alpha: float = 1.0       # cascode and base-current loss
     q2_re: float = 0.0       # common-mode second order at B, s/V
     q2_im: float = 0.0
+    k2: float = 0.0          # its static part, 1/V
 
     def __post_init__(self):
         for field in fields(self):
@@ -128,7 +131,7 @@ class InputStage:
         return -self.a3 / self.a1**4 * self.load(s1 + s2 + s3)
 
     def common_mode(self, s1, s2):
-        return complex(self.q2_re, self.q2_im) * (s1 + s2)
+        return self.k2 + complex(self.q2_re, self.q2_im) * (s1 + s2)
 
 
 @dataclass(frozen=True)

@@ -237,3 +237,12 @@ def test_sides_without_common_mode_match_the_split_cascade():
     path = model.signal_path(params)
     assert path.h1(w1) == pytest.approx(split.h1(w1), rel=1e-12)
     assert path.h3(w1, w1, -w2) == pytest.approx(split.h3(w1, w1, -w2), rel=1e-12)
+
+
+def test_input_stage_common_mode_adds_its_static_part():
+    stage = model.InputStage(1e-3, 1420.0, 550.0, 5e-15, 54.0, 1e5, 0.998, q2_re=2e-12, q2_im=-1e-12, k2=0.03)
+    w1, w2 = 2j * math.pi * 0.94e9, 2j * math.pi * 0.98e9
+    assert stage.common_mode(w1, -w2) == pytest.approx(0.03 + complex(2e-12, -1e-12) * (w1 - w2))
+    assert stage.common_mode(0.0, 0.0) == pytest.approx(0.03)
+    swapped = model.InputStage(1e-3, 1420.0, 550.0, 5e-15, 54.0, 1e5, 0.998, q2_re=2e-12, q2_im=-1e-12, k2=-0.03)
+    assert swapped.common_mode(0.0, 0.0) == pytest.approx(-0.03)

@@ -9,6 +9,7 @@ import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +31,22 @@ SWEEP_GOOD = {"ok", "pass"}
 SWEEP_LINES = 8
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
-SIGNIFICANT = 4
+
+# ROUNDING
+# A Decimal is the step that a figure of the unit is rounded to, an int its significant digits.
+PRECISION = {
+    "dB": Decimal("0.1"), "dBc": Decimal("0.1"), "dBm": Decimal("0.1"),
+    "GHz": Decimal("0.01"),
+    "mV": 3, "µV": 3, "uA": 3, "µA": 3,
+    "%FS": 2,
+    "V": Decimal("0.01"),
+    "mW": Decimal("0.1"),
+    "ns": Decimal("0.1"),
+}
+DIGITS = 3                  # any other unit
+NEAR_LIMIT_V = 0.02         # a V figure this close to its limit keeps three decimals
+NEAR_LIMIT_STEP = Decimal("0.001")
+NAME_UNITS = {"db": "dB", "dbc": "dBc", "dbm": "dBm", "mv": "mV", "uv": "µV", "ns": "ns"}
 
 
 class DatasheetError(Exception):
@@ -212,20 +228,37 @@ def worst(values, row):
     return min(values, key=lambda value: margin(value.value, row))
 
 
-def number(value):
-    if value == 0:
-        return "0"
-    return f"{value:.{SIGNIFICANT}g}"
+def number(value, unit="", row=None):
+    """A figure rounded half away from zero to what its unit supports."""
+    precision = PRECISION.get(unit, DIGITS)
+    if unit == "V" and row and ("min" in row or "max" in row) and abs(margin(value, row)) < NEAR_LIMIT_V:
+        precision = NEAR_LIMIT_STEP
+    exact = Decimal(repr(float(value)))
+    if isinstance(precision, int):
+        if exact == 0:
+            return "0"
+        precision = Decimal(1).scaleb(exact.adjusted() - precision + 1)
+    rounded = exact.quantize(precision, rounding=ROUND_HALF_UP)
+    return f"{abs(rounded) if rounded == 0 else rounded:f}"
+
+
+def unit_of(name):
+    """Unit of a printed figure from the end of its name, as in pedestal_mv."""
+    return NAME_UNITS.get(name.rsplit("_", 1)[-1], "")
+
+
+def limit_number(value):
+    return f"{value:g}"
 
 
 def limit_text(row):
     unit = row.get("unit", "")
     if "min" in row and "max" in row:
-        text = f"{number(row['min'])} to {number(row['max'])} {unit}"
+        text = f"{limit_number(row['min'])} to {limit_number(row['max'])} {unit}"
     elif "min" in row:
-        text = f"≥ {number(row['min'])} {unit}"
+        text = f"≥ {limit_number(row['min'])} {unit}"
     else:
-        text = f"≤ {number(row['max'])} {unit}"
+        text = f"≤ {limit_number(row['max'])} {unit}"
     return text + (" (project)" if row.get("project") else "")
 
 
@@ -247,7 +280,7 @@ def typical_text(values, row):
     for lp in sorted({value.lp for value in typical}, key=lambda lp: -1 if lp is None else lp):
         group = [value for value in typical if value.lp == lp]
         chosen = worst(group, row)
-        text = f"{number(chosen.value)} {chosen.unit}"
+        text = f"{number(chosen.value, chosen.unit, row)} {chosen.unit}"
         notes = [place(chosen, with_corner=False)] if place(chosen, with_corner=False) else []
         if len(group) > 1:
             notes.append(f"worst of {len(group)}")
@@ -419,9 +452,9 @@ def plot_spectrum(run, path):
     save(plt, figure, path, record)
     netlist = run.netlist_at({"sfdr_fast"}, "tt", (("lp", "0"),), None) or "netlist not recorded in values.csv"
     judged = [value.value for value in run.values if value.row == "sfdr_fast" and value.corner == "tt"]
-    check = f" values.csv holds {number(judged[0])} dBc for the same run." if judged else ""
+    check = f" values.csv holds {number(judged[0], 'dBc')} dBc for the same run." if judged else ""
     return path, (f"Sampled spectrum from {label_of(record)} ({netlist}), {rate / 1e9:.3g} GS/s. "
-                  f"The SFDR recomputed here from the held samples is {sfdr:.2f} dBc.{check}")
+                  f"The SFDR recomputed here from the held samples is {number(sfdr, 'dBc')} dBc.{check}")
 
 
 def plot_feedthrough(run, path, row):
@@ -436,7 +469,7 @@ def plot_feedthrough(run, path, row):
         if group:
             axes.plot([order.index(value.corner) + shift for value in group], [value.value for value in group],
                       "o", markersize=4, color=f"C{lp}", label=MODE_NAMES[lp])
-    axes.axhline(row["max"], color="C3", linestyle="--", linewidth=1, label=f"limit {number(row['max'])} dB")
+    axes.axhline(row["max"], color="C3", linestyle="--", linewidth=1, label=f"limit {limit_number(row['max'])} dB")
     axes.set_xticks(range(len(order)), order)
     axes.set_xlabel("Corner")
     axes.set_ylabel("Feedthrough at 1 GHz (dB)")
@@ -516,6 +549,36 @@ def plot_im3(sweep_path, path):
 
 # SECTIONS
 
+CHECK_STATES = [("failed", {"fail", "error"}), ("open", {"open"}), ("passed", {"pass"}), ("not applicable", {"n/a"})]
+
+
+def check_groups(run):
+    """(words, check names) of the run's checks by their status in report.json."""
+    if not run.report:
+        return []
+    checks = {name: check.get("status") for name, check in run.report.get("checks", {}).items()
+              if isinstance(check, dict)}
+    groups = [(words, sorted(name for name, status in checks.items() if status in states))
+              for words, states in CHECK_STATES]
+    groups.append(("not run", list(run.report.get("not_run") or [])))
+    return [(words, names) for words, names in groups if names]
+
+
+def verdict_text(run):
+    if run.report is None:
+        return (f"**Not signed off.** {run.label} holds no report.json, so it has no signoff verdict "
+                "(a `signoff sim` folder, for example).")
+    verdict = run.report.get("verdict")
+    if verdict == "PASS":
+        return f"signoff's verdict for {run.label} is SIGNOFF PASS."
+    if not verdict:
+        return f"**Not signed off.** The report.json of {run.label} records no verdict."
+    text = f"**Not signed off.** signoff's verdict for {run.label} is SIGNOFF {verdict}, not SIGNOFF PASS."
+    missed = [f"Checks {words}: {', '.join(names)}." for words, names in check_groups(run)
+              if words in ("failed", "open", "not run")]
+    return " ".join([text] + missed)
+
+
 INTRODUCTION = """\
 cowhold is a fully differential bipolar track-and-hold on IHP SG13G2 at 3.3 V, built for the
 IF-sampling ADC of a microwave receiver. It samples at 2 GS/s in its fast mode and at 500 MS/s
@@ -572,7 +635,7 @@ def spec_section(run, rows):
             absent.append(name)
             continue
         bad = worst(values, row)
-        where = f"{number(bad.value)} {bad.unit} at {place(bad)}"
+        where = f"{number(bad.value, bad.unit, row)} {bad.unit} at {place(bad)}"
         if len(values) > 1:
             where += f" (worst of {len(values)})"
         lines.append(f"| {name} | {about} | {limit_text(row)} | {typical_text(values, row)} | {where} "
@@ -595,7 +658,7 @@ def corner_mode_table(run, row_name, unit, caption_name):
         cells = []
         for lp in (0, 1):
             found = [value for value in values if value.corner == corner and value.lp == lp]
-            cells.append(" ".join(f"{number(value.value)} {unit}" for value in found) or "not in this run")
+            cells.append(" ".join(f"{number(value.value, unit)} {unit}" for value in found) or "not in this run")
         if any(cell != "not in this run" for cell in cells):
             lines.append(f"| {corner} | {cells[0]} | {cells[1]} |")
     netlists = " and ".join(sorted({netlist_words(value.netlist, run.blocks) for value in values}))
@@ -626,7 +689,7 @@ def printed_table(run, bench, names, description):
         if sample is not None:
             parts.append(f"sample {sample}")
         mode = ", ".join(parts)
-        cells = [number(figures[name]) if name in figures else "absent" for name in names]
+        cells = [number(figures[name], unit_of(name)) if name in figures else "absent" for name in names]
         lines.append(f"| {corner} | {mode} | " + " | ".join(cells) + " |")
     text = [description, ""] + lines
     if silent:
@@ -732,6 +795,7 @@ def write_datasheet(run, corners, rows, args):
              f"Generated by tools/datasheet.py from the run folder {run.label}"
              + (f", {args.name}" if args.name else "")
              + ". Do not edit it by hand; run `make datasheet` again instead.", "",
+             verdict_text(run), "",
              INTRODUCTION, "",
              "```", diagram(args.readme), "```", "",
              "## Pins", "",
@@ -745,18 +809,9 @@ def write_datasheet(run, corners, rows, args):
               "values.csv names the netlist of each figure. signoff writes \"schematic\" there whenever "
               "any block is a schematic, so the blocks of this run are listed here from its netlists/ folder.", ""]
     lines += block_table(run)
-    if run.report:
-        checks = run.report.get("checks", {})
-        failed = sorted(name for name, check in checks.items()
-                        if isinstance(check, dict) and check.get("status") == "fail")
-        passed = sorted(name for name, check in checks.items()
-                        if isinstance(check, dict) and check.get("status") == "pass")
-        verdict = f"signoff's verdict for the run is {run.report.get('verdict', 'not recorded')}"
-        if passed:
-            verdict += f"; checks passed: {', '.join(passed)}"
-        if failed:
-            verdict += f"; checks failed: {', '.join(failed)}"
-        lines += ["", verdict + "."]
+    checks = check_groups(run)
+    if checks:
+        lines += ["", " ".join(f"Checks {words}: {', '.join(names)}." for words, names in checks)]
 
     lines += ["", "## Modes and enable", "",
               "MODE low selects the 2 GS/s fast mode and MODE at VCC the 500 MS/s low-power mode. "
@@ -765,7 +820,7 @@ def write_datasheet(run, corners, rows, args):
     lines += ["", "| Mode | Sample rate | Power at tt |", "|---|---|---|"]
     for row, mode, rate in (("power_fast", "fast", "2 GS/s"), ("power_lp", "low power", "500 MS/s")):
         value = power[row]
-        text = f"{number(value.value)} {value.unit} ({run.label}, {netlist_words(value.netlist, run.blocks)})" if value else "not in this run"
+        text = f"{number(value.value, value.unit)} {value.unit} ({run.label}, {netlist_words(value.netlist, run.blocks)})" if value else "not in this run"
         lines.append(f"| {mode} | {rate} | {text} |")
     lines += [""] + enable_section(run)
 

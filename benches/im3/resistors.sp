@@ -1,14 +1,14 @@
-* cowhold im3: the input stage's degeneration and load resistors at the corner
+* cowhold im3: the input stage's tail and load resistors at the corner
 
-* The run adds the input stage's own XRD and XRLP lines from the netlist, between d and
+* The run adds the input stage's own XREP and XRLP lines from the netlist, between e and
 * ground and between l and ground, so a changed size shows in the model.
-VD d 0 1
+VE e 0 0.75
 VL l 0 0.55
 
 .control
 op
-let r_d = 1/(-i(vd))
+let r_e = 0.75/(-i(ve))
 let r_l = 0.55/(-i(vl))
-print r_d r_l
+print r_e r_l
 .endc
 .end

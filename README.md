@@ -212,15 +212,23 @@ so they are not on that list.
 ## Setting up and running
 
 The sign-off tool `signoff` must be on the PATH, with ngspice and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only the tool's last line signs anything off: `SIGNOFF PASS` means every check
-passed, and `SIGNOFF OPEN` means that what failed is on the list signoff/pending.
+`$PDK_ROOT`, and python3 must be 3.11 or newer with its venv module. Only the tool's last line
+signs anything off: `SIGNOFF PASS` means every check passed, and `SIGNOFF OPEN` means that what
+failed is on the list signoff/pending.
+
+On a fresh clone these two commands set up everything and run the design:
 
 ```
-python3 -m pip install -e '.[test]'
-make typical      # every bench at the typical corner, both modes
-make layout       # draws the core, extracts it, and names its paired npn13G2
+make typical      # every bench at the typical corner, both modes, into build/typical
 make test         # the Python tests, the layout, then signoff run on both configurations
 ```
+
+The Makefile makes its own virtual environment in build/venv with pip from pyproject.toml, and
+installs into it again when pyproject.toml changes. Every Python step runs in it, and the
+benches' own python3 calls find it first on the PATH. `make typical` runs its eleven benches in
+one `signoff sim` call on all the machine's cores (JOBS, `nproc` by default), so it takes about
+as long as its longest bench. Each bench also has a target of its own (`make sfdr`), and
+`make layout` draws the core, extracts it and names its paired npn13G2.
 
 `make corners` runs the whole sign-off with the corners and mismatch. Two make targets run
 outside CI and record their figures in doc/corners.rst: `make crossed` runs the short benches
@@ -231,9 +239,9 @@ runs alone at every corner and mode and writes cowhold/parameters.csv, which
 `make im3-sweep` writes the model's IM3 and IIP3 against the follower current and the tone
 frequency, with transistor points, to doc/im3_sweep.csv and doc/plots/im3_sweep.png.
 `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run's folder
-(DATASHEET_RUN, build/signoff/cowhold by default). CI runs `.ci/run`, which sets up a virtual
-environment and calls `make test`. gdstk (layout) and matplotlib (plots) are the only packages
-beyond numpy and scipy.
+(DATASHEET_RUN, build/signoff/cowhold by default), and says at its top when the run's verdict
+is not SIGNOFF PASS. CI runs `.ci/run`, which checks for the tools and calls `make test`.
+gdstk (layout) and matplotlib (plots) are the only packages beyond numpy and scipy.
 
 ## Files
 
