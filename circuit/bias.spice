@@ -90,16 +90,18 @@ XRWCT2 VCT GND GND rppd w=1u l=615u          $ 160 kohm
 XRWBC VBC GND GND rppd w=1u l=967u           $ 250 kohm, 10 uA
 
 * TAIL SWITCHES
-* The input stage's tails switch with the mirrors: on once VGN is up, off once it has died, so the
-* load drop, VCB and the tails move together. The switches' gates are charged and discharged by
-* about 6 uA, so the tails ramp over a few ns and every cascode emitter follows its base. Switched
-* in 0.2 ns, the tails pulled the input pair's emitters down before C1 had moved, and Q1 saw 1.6 V.
-XMTW1 VTS TAILSOFF VCC VCC sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ about 6 uA into 0.25 pF
-XMTW2 VTS TAILSOFF GND GND sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The input stage's tails switch with EN: their gates are charged and discharged by about 6 uA, so
+* the tails ramp over a few ns and every cascode emitter follows its base. VCB's mirror joins only
+* once the tails are up, and leaves as they start to fall, so B is already down whenever VCB is
+* below its rest level. Switched in 0.2 ns, the tails pulled the input pair's emitters down before
+* C1 had moved, and Q1 saw 1.6 V.
+XMTW1 VTS ENB VCC VCC sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ about 6 uA into 0.25 pF
+XMTW2 VTS ENB GND GND sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* TAILSUP rises once the ramp is past half of VCC, when the tails carry about 95 % of their current.
-XMTX1 TAILSX VTS VCC VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTX2 TAILSX VTS GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* TAILSUP rises once the ramp is about 0.2 V past an NMOS threshold, when the tails carry most of
+* their current. The skewed inverter tracks the switches' own threshold over the corners.
+XMTX1 TAILSX VTS VCC VCC sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTX2 TAILSX VTS GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMTY1 TAILSUP TAILSX VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMTY2 TAILSUP TAILSX GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -37,8 +37,15 @@ XMHN EHN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=22 as=3.4p ad=1.9p ps=21.3
 * their bases while their switch is off. Left floating, they rise until the switch below sees
 * 1.5 V at each clock crossing, and the operating point has no DC path to solve them.
 * The hold cascode's 50 uA also flows in B, and the replica stage's common resistor drops it.
-XMKP SHP VGN GND GND sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ 10 uA
-XMKN SHN VGN GND GND sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKP SHP VGN GND GND sg13_hv_nmos w=1.4u l=0.5u as=0.48p ad=0.48p ps=3.48u pd=3.48u         $ 7 uA
+XMKN SHN VGN GND GND sg13_hv_nmos w=1.4u l=0.5u as=0.48p ad=0.48p ps=3.48u pd=3.48u
+* An always-on trickle keeps the hold and I_H dump cascodes' emitters a V_BE under VCB in
+* power-down too. Left to float there, they sat near VCB - 0.5 V, and as I_H woke in hold its
+* switch saw 1.52 V (start bench, ff, EN low at time zero).
+XMTKP SHP VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ 2 to 3.5 uA, with XMKP 10 uA in B
+XMTKN SHN VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTXP SXP VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTXN SXN VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKDP SDP VGN GND GND sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u            $ 25 uA, half a unit
 XMKDN SDN VGN GND GND sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * SXP and SXN had no current in hold, and a start parked in hold put 1.53 V across the I_H dump cascode.

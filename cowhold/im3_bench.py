@@ -301,7 +301,6 @@ def main():
 
     # the buffer's own devices are the part of the output noise that is not held
     buffer_share = parts.shares("block")["out_buffer"] / 100
-    held = noise_hold * buffer_gain
 
     figures = {
         "im3_tran_dbc": im3_tran,

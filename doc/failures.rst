@@ -388,3 +388,58 @@ bench's window. The fault is now the tail resistors' size pasted onto R_D (w=1u 
 390 Ω). Hand runs of the im3 bench on that netlist at all ten corners and modes finished, moved
 the model's IM3 at tt in fast mode to -51.3 dBc, and failed the row at four of them (ss, ss_hot
 and ff_cold in fast mode, ff_cold in low power, 3.3 to 4.7 dB).
+
+Tails switched at once with EN
+------------------------------
+
+The first cut of the resistive tails switched the common tail node with the stiff paths, so the
+tails came on fully within a fraction of a nanosecond of EN rising. `signoff sim` of start,
+enable and park at tt on the extracted core put 1.57 to 1.60 V on the input cascodes (B against
+C1). The tails pulled C1 down to VCB less a V_BE before B had moved from VCC, and VCB itself was
+still low from the clamp that held it as the stiff path joined. Three changes mended it, each
+tried in a hand-run deck that wakes the macro with the clock parked in hold and a full-scale DC
+input, at the five corners:
+
+* The tails' switches now follow the mirrors' own sense (on once VGN is up, off once it has
+  died), with their gates charged by about 6 µA, so the tails ramp over a few ns. With the gate
+  driven through 5 kΩ instead, the tails still went from off to full within 0.3 ns of gate
+  voltage and the deck gave 1.77 V at ff.
+* The clamp on VCB pulled it from 2.84 V to 2.41 V at ff_cold as the stiff path joined, and the
+  waking tails pulled C1 down with it. VCB's stiff path now rests at 0.83·VCC with its mirror off,
+  the level of the power-down divider, and the clamp is gone. A rest at 0.82·VCC still gave
+  1.56 V on a replica cascode at ff_cold, and 0.84·VCC put 1.51 V on an I_H dump switch at ff.
+* In power-down C1 floated 0.5 V above VCB less a V_BE, and on waking the side with the lower
+  input saw its emitter pulled down through the tails before its collector moved (1.68 V at ff).
+  A trickle on the tails' common node did not help, because the two emitters are joined through
+  their tail resistors and only the side with the higher input conducted. Each cascode now
+  carries a trickle of its own.
+
+The deck then gave 1.39 to 1.49 V over the corners, the largest on an I_H dump switch at ff.
+
+The trickles' power-down current
+--------------------------------
+
+The independent review of the new stage (N1 in doc/design_review.rst) found the power-down
+current over its 100 µA row: 103 µA at tt and 136 µA at ff_cold in an operating point with EN
+low. The four trickles carried 8 to 13 µA each, not the 5 µA written beside them. They are now
+four times longer and the weak dividers under VCB and VCT draw half their current, and the same
+operating point gives 40 to 61 µA over the corners (hand-run, schematic blocks with the extracted
+core).
+
+Follower headroom with the first sizing
+---------------------------------------
+
+The first sizing of the resistive tails (R_E 710 Ω, R_L 550 Ω, pair gain 0.72) met every row at
+tt, but `signoff sim` of settle at the other corners gave a follower V_CE of 0.334 V at ss in
+fast mode, under the 0.35 V project row, and 0.351 V at ff_cold. The load drop I_0·R_L is the
+pair's gain times the input common mode less V_BE, so it falls 11 % at -40 C, where the old
+mirrored tails held it. R_E is now 660 Ω and R_L 560 Ω, for a load drop of 0.60 V at tt and a
+pair gain of 0.78.
+
+A longer time step in the sfdr deck
+-----------------------------------
+
+To shorten CI we tried the sfdr deck's step limit at twice its value (2 ps fast, 4 ps in low
+power). `signoff sim` of sfdr_floor at tt gave 81.8 and 78.4 dBc against 98.2 and 100.8 dBc at
+the present limit, and 1.5 ps in fast mode gave 88.0 dBc. The floor would then sit within 10 to
+15 dB of the sampled SFDR at the worst corners, so the limit was left as it was.

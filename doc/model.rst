@@ -13,12 +13,13 @@ Signal path
 
 The path is a cascade of Volterra systems, one side at a time.
 
-* The input pair has a tail a side, so the current through R_D is exactly the differential
-  current and the pair is odd. With each side's V_BE expanded around I_0 as
-  ``r1*i + r2*i**2 + r3*i**3``, the input is ``v = (R_D + 2*r1)*i + 2*r3*i**3``, which is
-  reverted for the current. The loads turn ``2*alpha*i`` into the differential B voltage, with
-  an effective pole ``R_L*C_B``.
-* Both B nodes also carry a common-mode second order, ``q2*(s1 + s2)`` per volt squared of
+* Each emitter of the input pair goes to a common node through its tail resistor R_E, half of
+  the differential degeneration R_D. The common node carries no difference, so for the
+  difference the pair is the same as one with R_D between its emitters, and it is odd. With each
+  side's V_BE expanded around I_0 as ``r1*i + r2*i**2 + r3*i**3``, the input is
+  ``v = (R_D + 2*r1)*i + 2*r3*i**3``, which is reverted for the current. The loads turn
+  ``2*alpha*i`` into the differential B voltage, with an effective pole ``R_L*C_B``.
+* Both B nodes also carry a common-mode second order, ``k2 + q2*(s1 + s2)`` per volt squared of
   input. The follower's own second order mixes it back into the difference (see below).
 * The follower is the switched emitter follower of "An 8bit 3GHz Si/SiGe HBT Sample-and-Hold"
   (Jensen and Larson), Section II.A. Its kernels H1, H2 and H3 are equations 2 to 4 written
@@ -62,14 +63,18 @@ Parameters
        solved for C with equation 2
      - 621 fF, 496 fF
    * - R_D, R_L
-     - the input stage's own XRD and XRLP lines taken from the run's netlist, alone at the
-       corner
+     - the input stage's own XREP (R_D is twice it) and XRLP lines taken from the run's
+       netlist, alone at the corner
      - 2199 Ω, 552 Ω
    * - C_B
      - phase of the macro's AC response at B
      - 0.08 fF (effective; the emitter node's zero cancels B's pole)
+   * - k2
+     - common mode on B against a static differential input from -0.15 to 0.15 V, fitted to
+       fourth order
+     - see below
    * - q2
-     - one tone of 0.15 V, common mode on B fitted at twice the tone
+     - one tone of 0.15 V, common mode on B fitted at twice the tone, less k2
      - see below
    * - C_je in hold, buffer beta
      - the follower cell with B one hold step (0.6 V) down; the buffer cell's operating point

@@ -728,11 +728,16 @@ def im3_section(run):
         return [f"The im3 bench is not in {run.label}, so the noise estimate, the model's IM3 and IIP3, "
                 "the pedestal, the feedthrough sigma and the droop estimate are not in this run."]
     noise = printed_table(
-        run, "im3", ["noise_out_uv", "ktc_uv", "snr_estimate_db"],
+        run, "im3", ["noise_out_uv", "noise_sampled_uv", "noise_buffer_uv", "ktc_uv", "snr_estimate_db",
+                     "noise_share_input_stage_pct", "noise_sum_error_pct"],
         f"Noise (µV rms at the differential output, SNR in dB at full scale) from the im3 bench's command.log "
         f"in {run.label}/spec/im3. ngspice has no periodic noise analysis, so noise_out_uv is an estimate "
-        "from .noise of the track-mode circuit. ktc_uv is the model's sampled kT/C noise, and "
-        "snr_estimate_db sets the model's full-scale output against noise_out_uv.")
+        "from .noise of the track-mode circuit, integrated from 1 MHz to 200 GHz. noise_buffer_uv is the part "
+        "of it that the output buffer's own devices make, which is not held, and noise_sampled_uv the rest, "
+        "which is held with the sample. ktc_uv is the model's sampled kT/C noise, and snr_estimate_db sets the "
+        "model's full-scale output against noise_out_uv. The shares come from integrating each device's "
+        "noise1 spectrum, and noise_sum_error_pct is their sum against the integrated total.")
+    noise += [""] + noise_devices(run)
     model = printed_table(
         run, "im3", ["im3_tran_dbc", "im3_model_dbc", "im3_error_db", "floor_dbc", "iip3_model_dbm",
                      "pedestal_mv", "ft_sigma_db", "droop_cm_mv"],
@@ -744,6 +749,25 @@ def im3_section(run):
               if netlists else "values.csv records no netlist for the im3 rows of this run, so the run's "
               "blocks under Run are the only record of what the transistor runs simulated.")
     return noise + [""] + model + ["", source]
+
+
+def noise_devices(run):
+    """The largest noise sources at tt in fast mode, as the im3 bench wrote them."""
+    for corner, params, sample, folder in run.bench_folders("im3"):
+        if corner != "tt" or dict(params).get("lp") not in ("0", "0.0") or sample is not None:
+            continue
+        path = folder / "noise_devices.txt"
+        if not path.is_file():
+            raise DatasheetError(f"{label_of(folder)} holds no noise_devices.txt")
+        lines = ["| Device | Kind | Block | Share of the output noise power |", "|---|---|---|---|"]
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if len(words) != 4:
+                raise DatasheetError(f"{label_of(path)}: cannot read {line!r}")
+            name, kind, block, share = words
+            lines.append(f"| {name.removeprefix('xdut.')} | {kind} | {block} | {float(share):.1f} % |")
+        return [f"The largest noise sources at tt in fast mode ({label_of(path)}):", ""] + lines
+    return ["The im3 bench has no tt run in fast mode here, so the noise breakdown is not in this run."]
 
 
 def gain_section(run):

@@ -3,7 +3,7 @@
 cowhold is a fully differential bipolar track-and-hold for the IF-sampling ADC of a
 microwave receiver, on IHP SG13G2 at 3.3 V. It samples at 2 GS/s in its fast mode and at
 500 MS/s in its low-power mode (MODE high), and EN powers it down. The signal path is an
-rsil-degenerated input pair, a switched-emitter-follower pair onto cap_cmim hold
+input pair with resistive tails, a switched-emitter-follower pair onto cap_cmim hold
 capacitors, and a cascoded emitter-follower output buffer that stays on during hold.
 Cross-coupled replica npn13G2 junctions cancel the hold-mode feedthrough of the
 followers' base-emitter junctions.
@@ -16,7 +16,7 @@ followers' base-emitter junctions.
               └──────────────┘     │ track, hold and dump cascodes     │
                                    └──────────────▲────────────────────┘
  CLKP/CLKN ─50Ω────────────────────► clock_switch (CML pairs for I_S and I_H, MOS tails, keep-alives)
- IREF, MODE, EN ───────────────────► bias (mirrors, MODE halves, EN power-down, cascode bases)
+ IREF, MODE, EN ───────────────────► bias (mirrors, MODE halves, EN power-down, cascode bases, tail switches)
 ```
 
 ## How it works
@@ -32,35 +32,47 @@ replica sits more than 0.3 V below conduction.
 
 The follower collectors share a rail one V_BE below VCC, fed by diode-connected npn13G2
 whose current is I_S in both phases. That keeps every follower near 0.4 V of V_CE or more,
-track edges included. The emitters of the hold and dump cascodes carry a keep-alive (50 µA on
+track edges included. The emitters of the hold and dump cascodes carry a keep-alive (10 µA on
 the hold cascode, 25 µA on each dump), so that no node between an off switch and an off
 cascode floats. The hold cascode and the cascode that takes I_H to its own diode in track are
 both based on VCB, so the two I_H switches see the same collector level; the track and dump
-cascodes are based on VCT. The input and replica pairs' tails are npn13G2 cells with rsil emitter
-resistors, mirrored from a tail reference, so their emitters carry about 8 fF and R_D sets
-the gain to well past 1 GHz. Every current comes from IREF through mirrors. MODE halves I_S
-and cuts the buffer current from 3 mA to 0.6 mA a side, through a gate line of its own. The
-input and hold cascodes' base VCB follows the load drop I_0·R_L, so their V_CE holds through
-a wake-up.
+cascodes are based on VCT.
+
+The input pair's emitters each go to a common node through a tail resistor R_E of 660 Ω, half of
+the differential degeneration, and that node goes to ground through an hv NMOS switch. The tails'
+noise is then the degeneration's own, where split transistor tails put their noise straight into
+the difference, and the switch sits where the difference has a virtual ground, so it adds neither
+noise nor capacitance to the signal. The tail current is the input common mode less V_BE over R_E,
+1.08 mA at tt. R_L (560 Ω) and R_E are both rppd, so the pair's gain of 0.78 is a resistor ratio
+and the overall gain holds within a few tenths of a dB over the corners. A 10.6 fF cap_cmim on
+each B and B' sets the track bandwidth near 5.7 GHz at tt and 4.4 GHz at ss_hot, for the 3 GHz
+row with margin, because the input stage's noise is sampled over that bandwidth. The replica stage
+has the same devices, tails, loads and capacitors. Every other current comes from IREF through
+mirrors. MODE halves I_S and cuts the buffer current from 3 mA to 0.5 mA a side, through a gate
+line of its own. The input and hold cascodes' base VCB is a mirrored drop plus a fixed fraction
+of VCC below VCC.
 
 When EN falls, IREF is shunted and every mirror decays. The stiff paths that set VCB and VCT
-stay on until a sense on the gate line shows the tails below a tenth of their current, so the
-cascode bases follow the dying load drop. Then the gate lines are grounded, the tail reference
-rests on a trickle-fed diode that holds the input pair's emitters down, and weak always-on
-dividers hold every cascode base so that no V_CE rises to VCC. When EN rises the stiff paths
-join at once. On the way down the sinks under the cascode bases let go first and their
-pull-ups a fraction of a nanosecond later, so the bases barely move as the paths open. The
-macro reaches its operating point from either clock phase and either EN level with no starting
-guess; in power-down a few nA mirrored from the trickle diode give the tail reference's PMOS
-gate its DC level.
+stay on until a sense on the gate line shows the mirrors below a tenth of their current. At that
+point the tail switches' gates start to discharge through a few µA, so the input stage's current
+ramps down over some tens of ns, and VCB's mirror stops once the gates are below half of VCC.
+Then the gate lines are grounded and weak always-on dividers hold every cascode base, VCB at
+0.83·VCC, the level its stiff path rests at with the mirror off, so that no V_CE rises to VCC.
+A trickle of a few µA through each input cascode holds its emitter near VCB less a V_BE. When EN
+rises the stiff paths join at once, VCB does not move because its rest level equals the
+divider's, and the tails ramp on over a few ns once the mirrors are up, so every cascode emitter
+follows its base. On the way down the sinks under the cascode bases let go first and their
+pull-ups a fraction of a nanosecond later, so the bases barely move as the paths open. The macro
+reaches its operating point from either clock phase and either EN level with no starting
+guess.
 
 | Block | File | Current a side, fast | Current a side, low power |
 |---|---|---|---|
-| input stage and replica stage | circuit/input_stage.spice | 2 × 1.0 mA | 2 × 1.0 mA |
+| input stage and replica stage | circuit/input_stage.spice | 2 × 1.08 mA | 2 × 1.08 mA |
 | sampling core | circuit/core.spice | carries I_S, I_H | carries I_S, I_H |
-| clock switch | circuit/clock_switch.spice | I_S 2.0, I_H 1.1, keep-alives 0.1 mA | I_S 1.0, I_H 1.1, keep-alives 0.1 mA |
-| output buffer | circuit/out_buffer.spice | 3.0 mA | 0.6 mA |
-| bias | circuit/bias.spice | 1.0 mA in all | 0.9 mA in all |
+| clock switch | circuit/clock_switch.spice | I_S 2.0, I_H 1.1, keep-alives 0.06 mA | I_S 1.0, I_H 1.1, keep-alives 0.06 mA |
+| output buffer | circuit/out_buffer.spice | 3.0 mA | 0.5 mA |
+| bias | circuit/bias.spice | 0.8 mA in all | 0.6 mA in all |
 
 circuit/cowhold.spice only wires the blocks. Its ports are
 `cowhold VCC GND INP INN CLKP CLKN OUTP OUTN IREF MODE EN`.
