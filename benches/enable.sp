@@ -7,7 +7,7 @@
 .param tfit={32*tclk}
 .param toff=10n
 .param ton=50n
-.param tmode={ton+140n+tfit}
+.param tmode={ton+100n+tfit}
 .param tback={tmode+20n}
 .param tstop={tback+60n+tfit}
 .param tramp=1n

@@ -8,5 +8,5 @@ VINN inn_s 0 SIN({vcm_in} {-vfs/4} {fin} {twarm})
 
 * TOLERANCES
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-17
-.param tmax={1p+1p*lp}
+.param tmax={1.25p+0.75p*lp}
 .tran 1p {tstop} 0 {tmax}

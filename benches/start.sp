@@ -5,7 +5,7 @@
 .param fin={5/32*fs}
 .param tenable=2n
 .param tstart=5n
-.param tstop={tstart+110n+32*tclk}
+.param tstop={tstart+80n+32*tclk}
 
 * EN starts at en0 and is raised early when it starts low.
 VEN en 0 PWL(0 {en0*vdd} {tenable} {en0*vdd} {tenable+1n} {vdd})
@@ -21,7 +21,7 @@ RCLKP clkp_s clkp 50
 RCLKN clkn_s clkn 50
 
 .options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
-.tran 2p {tstop}
+.tran 4p {tstop}
 
 .control
 save v(inp_s) v(inn_s) v(clkp) v(clkn) i(vcc)

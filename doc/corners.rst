@@ -137,3 +137,40 @@ falls. The four other benches keep EN high and were not run again.
 
 Everything else met its row at every crossing. sfdr, droop, feedthrough in mismatch and in
 low power, and the im3 bench (not built) were not run at the crossings.
+
+Settle at the crossings with the low-noise input stage
+------------------------------------------------------
+
+The input stage's resistive tails make the load drop I_0·R_L follow the input common mode less
+V_BE, so the follower's headroom moves with temperature where the mirrored tails held it. The
+settle bench was run again at the four crossings on the extracted core (`signoff sim` of
+tools/runs.toml, settle alone, commit 1057eb9, 2026-12-21). Figures are fast mode, then low power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_passives_fast
+     - ff_passives_slow
+   * - smallest follower V_CE (V)
+     - 0.358, 0.389
+     - 0.426, 0.450
+     - 0.341, 0.373
+     - 0.393, 0.416
+   * - settling 180 ps after the hold edge (mV)
+     - 0.016, 0.030
+     - 0.022, 0.131
+     - 0.019, 0.040
+     - 0.006, 0.009
+   * - largest V_CE (V)
+     - 1.356, 1.352
+     - 1.092, 1.088
+     - 1.276, 1.272
+     - 1.290, 1.286
+
+The follower headroom at ss_passives_fast rose from 0.267 to 0.341 V in fast mode and from 0.303
+to 0.373 V in low power, and still misses the project row's 0.35 V in fast mode. It stays in
+signoff/pending. function, track_ac, feedthrough, enable, start and park were not run at the
+crossings on this circuit.

@@ -330,3 +330,157 @@ low-power mode.
        current. The system must gate IREF to reach the power-down figure, which the README
        states.
      - power_down
+
+Review of the signed-off specification
+--------------------------------------
+
+The specification was read again as netlists and runs once it was signed off (findings G1 to
+G10), and the plan for dynamic range that followed was worked by hand and with short runs (P1 to
+P5). Run L is the whole `signoff run` of the low-noise input stage on the extracted core; the
+README lists it with the other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - G1
+     - SNR 41.4 dB at full scale at tt in fast mode, against the 47 dB target. Half the noise
+       power came from the split tails, whose noise enters each side as a differential current.
+     - high
+     - The input stage now has resistive tails on a switched common node, R_L and R_E both rppd,
+       a pair gain of 0.78 and a track bandwidth near 5.7 GHz at tt. The hold cascode's
+       keep-alive in B is 10 µA instead of 50 µA. SNR_RANGE
+     - row snr (im3 bench, every corner and both modes); the per-device breakdown printed by the
+       im3 bench and its sum against the integrated total
+   * - G2
+     - The DC gain spread 4.2 dB over corners, since R_L was rppd and R_D rsil.
+     - medium
+     - R_L and the tails are both rppd, so the gain is their ratio. GAIN_RANGE
+     - row gain (function bench, within 1 dB of 0.76 at every corner and both modes)
+   * - G3
+     - Track bandwidth 8.2 GHz at tt for a 3 GHz row, so every source above was sampled.
+     - medium
+     - A 10.6 fF cap_cmim on each B and B' sets the bandwidth. BW_RANGE
+     - rows track_bw, track_bw_margin (4 GHz), peaking and flatness
+   * - G4
+     - Thin margins: the model at 2.96 dB against 3 dB at ff, the hold cascode at 1.486 V on
+       waking, low-power power at 35.5 mW.
+     - high
+     - MODEL_TEXT VCE_TEXT POWER_TEXT
+     - im3_model, the V_CE rows, power_lp; the README's margin list
+   * - G5
+     - CI took 63 minutes on 8 cores.
+     - medium
+     - CI_TEXT
+     - the clean-clone CI (run M of the README)
+   * - G6
+     - The power-down current was averaged 25 to 40 ns into power-down, before the weak dividers
+       settled.
+     - low
+     - The row power_down now reads the start bench's operating point with EN low, which is the
+       settled state. PD_TEXT
+     - power_down (start bench, EN low at time zero, every corner and both modes)
+   * - G7
+     - ngspice's noise2 totals are wrong for the kit's OSDI devices.
+     - low
+     - cowhold/noise.py integrates every device's noise1 spectrum (the noise deck asks ngspice
+       for them with a points-per-summary count of 1), groups them by block and kind, and fails
+       unless the parts add up to the integrated total within 0.1 % and that total to ngspice's
+       onoise_total within 2 %.
+     - im3 bench (noise_sum_error_pct, noise_total_error_pct); tests/test_noise.py
+   * - G8
+     - The datasheet came from a run whose verdict was FAIL and printed four or five digits.
+     - low
+     - tools/datasheet.py rounds each figure by its unit and states the run's verdict at its top.
+       doc/datasheet.md is generated from run L.
+     - tests/test_datasheet.py; doc/datasheet.md
+   * - G9
+     - A new user needed a pip line before `make typical`.
+     - low
+     - The Makefile makes its own virtual environment in build/venv, and `make typical` runs its
+       benches in one `signoff sim` call on every core.
+     - `.ci/run` calls only `make test`; a fresh clone ran the venv rule (not a new machine)
+   * - G10
+     - Self-heating off and 20 ps clock edges are idealisations worth a few dB of SFDR.
+     - low
+     - None needed; both are stated in the README beside the clock's port levels.
+     - the held-out runs of the review
+   * - P1
+     - Split transistor tails cannot get their noise under 2.7 times R_D's within the headroom.
+     - high
+     - Resistive tails, whose noise is R_D's own. In run L at tt in fast mode the tail resistors
+       carry TAIL_SHARE of the output noise power and the loads LOAD_SHARE.
+     - snr; the breakdown in the datasheet
+   * - P2
+     - A pair gain toward 1 saturates the input and hold cascodes at ss_hot in hold.
+     - high
+     - Pair gain 0.78 with I_0·R_D of 1.42 V. VCB now sits lower in operation (2.51 V at tt), which
+       gives the input cascode HEADROOM_TEXT
+     - hold_margin, follower_headroom, the V_CE rows at ss_hot
+   * - P3
+     - Followers, buffer and the I_S switch put 0.31 mV at the output, which caps the SNR.
+     - medium
+     - Budgeted. In run L at tt in fast mode the buffer's own devices make BUFFER_TEXT
+     - the breakdown
+   * - P4
+     - The low-power mode has no power to give, and switching the tails with MODE needs switches
+       on B or the emitters.
+     - medium
+     - The tails run at about 1 mA in both modes. Their switch sits on the common node, which
+       carries no difference, so it loads neither B nor the emitters.
+     - snr in both modes
+   * - P5
+     - Low power at ss_hot only just reached 47 dB, and the low-power power needed 1.3 mW to meet
+       34.2 mW.
+     - medium
+     - Resistive tails; the buffer runs 0.5 mA a side in low power, the tail reference is gone,
+       and the VCB and VCT paths draw half their current. LPPOWER_TEXT
+     - snr; power_lp
+
+Review of the low-noise input stage
+-----------------------------------
+
+The new stage was given with the specification and architecture.md, and nothing else of the
+project, to an independent reviewer, who worked operating points, EN and MODE transients and
+.noise at the five corners with hand-written decks on the schematic (blocks as they stood when the
+review started: tails of 710 Ω, loads of 550 Ω, trickles of l=20u, VTS following the mirrors'
+sense). The reviewer did not run mismatch, sampled SFDR, settling, droop or the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - N1
+     - Supply current with EN low, from an operating point with no nodesets: 102.7 µA at tt,
+       114.3 µA at ff and 136.1 µA at ff_cold, against the 100 µA row. The four always-on C1
+       trickles carried 7.8 to 13 µA each.
+     - high
+     - The trickles are four times longer and the weak dividers under VCB and VCT draw half their
+       current. PD_TEXT
+     - power_down at every corner and both modes
+   * - N2
+     - Not a failure, but margins the review measured: 1.495 V on the input cascodes 0.8 ns after
+       EN rose at ff_cold (a 0.1 V dip of VCB as its stiff sink joined), B' off B's hold level by
+       +77 mV at ff and -65 mV at ss (the tails follow V_BE and R_E while I_H follows IREF), and
+       the SNR at ff in fast mode at 47.40 dB.
+     - low
+     - VCB's stiff path now rests at the power-down divider's level and its mirror joins only
+       once the tails are up (doc/failures.rst). The B' offset is judged by the feedthrough row
+       in mismatch, FT_TEXT The SNR at ff is SNRFF_TEXT
+     - vce_enable, vce_start, vce_park; feedthrough and replica_drive (8 samples); snr
+   * - N3
+     - EN falling at ff could not be completed by the reviewer: 'timestep too small' at Q2RP.
+     - medium
+     - A check that did not run. The enable and park benches drop EN at every corner and both
+       modes on the present circuit. ENABLE_TEXT
+     - enable, park

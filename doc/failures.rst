@@ -443,3 +443,23 @@ To shorten CI we tried the sfdr deck's step limit at twice its value (2 ps fast,
 power). `signoff sim` of sfdr_floor at tt gave 81.8 and 78.4 dBc against 98.2 and 100.8 dBc at
 the present limit, and 1.5 ps in fast mode gave 88.0 dBc. The floor would then sit within 10 to
 15 dB of the sampled SFDR at the worst corners, so the limit was left as it was.
+
+VCB high while I_H woke
+-----------------------
+
+With the tails' switches following the mirrors' sense and VCB's mirror held off until the tails
+were up, the start bench at ff with EN low at time zero put 1.52 V on the I_H hold switch (pair
+SHN-EHN) about 30 ns after EN rose. I_H and the clock were running while VCB still sat at its rest
+level of 0.83·VCC, so the hold cascode's emitter was high while the switch's emitter followed the
+clock. An always-on trickle on the cascode emitters did not move it (1.524 V, hand-run copy of the
+bench). The tails now ramp with EN itself, ahead of the mirrors, and VCB's mirror joins once their
+gates are about 0.2 V past an NMOS threshold, so VCB is down before I_H is up: 1.46 V in the same
+deck.
+
+A starting guess that stopped the operating point
+-------------------------------------------------
+
+Moving VCB's .nodeset from VCC - 0.87 V to its new level of VCC - 0.79 V stopped the operating
+point at tt in track_ac, sfdr and im3 ('timestep too small', a singular matrix at a buffer diode)
+in the first whole sign-off run of the new stage. The old guess converged, so it was put back.
+The start bench, which has no guess at all, converged at every corner.

@@ -106,10 +106,15 @@ difference came from:
   -85.0 dBc. The ripple comes through the tails' base line. The tails sit with their
   base-collector junctions 0.28 V forward and the emitter nodes swing on them.
 
-The model now takes q2 from a single-tone run of the macro at the lower tone and treats it as
-a charge, so it scales with the sum frequency. At tt in fast mode it gives -86.2 dBc (run I of
-the README). The circuit was left as it is: decoupling VBT costs 1 dB of IM3, and VBT's wake-up
-order was tuned for the V_CE rows.
+The model took q2 from a single-tone run of the macro at the lower tone and treated it as a
+charge, so it scaled with the sum frequency. At tt in fast mode it gave -86.2 dBc (run I of the
+README).
+
+The resistive tails changed where the common mode comes from. VBT and its tails are gone, and each
+side of the pair is now its own degenerated stage, whose r2 leaves a static common-mode second
+order on both B nodes. The model therefore takes a static part k2 from a DC sweep of the
+differential input (the common mode on B fitted to fourth order, its square term) and the rest,
+still as a charge q2, from the single tone less k2.
 
 Agreement
 ---------
