@@ -27,10 +27,10 @@ XMSFN ESN VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=20 as=3.4p ad=1.9p ps=21.
 * In hold I_H pulls B down through the hold cascode. In track it goes to its own dump.
 XQH1P SHP CLKN EHP GND npn13G2 selft=0
 XQH2P SXP CLKP EHP GND npn13G2 selft=0
-XMHP EHP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=22 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 1.1 mA, I_H*R_L = 0.6 V
+XMHP EHP VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=23 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 1.15 mA, I_H*R_L = 0.64 V
 XQH1N SHN CLKN EHN GND npn13G2 selft=0
 XQH2N SXN CLKP EHN GND npn13G2 selft=0
-XMHN EHN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=22 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMHN EHN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=23 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * KEEP-ALIVE
 * A standing current holds the hold, dump and I_H dump cascodes' emitters at one V_BE below

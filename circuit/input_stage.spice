@@ -15,8 +15,8 @@ XQ1N C1N INN E1N GND npn13G2 selft=0
 * Each emitter goes to ground through its half of the degeneration, so the tails' noise is the
 * degeneration's own. The common node carries no differential signal, so the switch that cuts
 * the current in power-down adds neither noise nor capacitance to the difference.
-XREP E1P TP GND rppd w=2u l=4.81u            $ 660 ohm, the input common mode less V_BE sets 1.08 mA
-XREN E1N TP GND rppd w=2u l=4.81u
+XREP E1P TP GND rppd w=4u l=9.88u            $ 660 ohm, the input common mode less V_BE sets 1.08 mA
+XREN E1N TP GND rppd w=4u l=9.88u
 XMTP TP VTS GND GND sg13_hv_nmos w=10u l=0.45u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 20 ohm, 5 % of the tail
 
 * CASCODES
@@ -32,33 +32,35 @@ XMKN C1N VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * LOADS
 * R_L and the tails are both rppd, so the gain is a resistor ratio and the load drop follows the
 * input common mode less V_BE.
-XRLP VCC BP GND rppd w=2u l=4.04u            $ 560 ohm, pair gain 0.78, I_0*R_L 0.6 V for the followers' V_CE
-XRLN VCC BN GND rppd w=2u l=4.04u
+XRLP VCC BP GND rppd w=4u l=8.35u            $ 560 ohm, pair gain 0.78, I_0*R_L 0.6 V for the followers' V_CE
+XRLN VCC BN GND rppd w=4u l=8.35u
+* Both R_E and R_L are 4 um wide so that their mismatch moves B' against B by well under 1 %;
+* at 2 um one mismatch sample of the feedthrough bench took B' 2.1 % off B.
 
 * REPLICA PAIR
 * Same devices, tails and loads as the main pair, so B' has the B node's gain and pole.
 XQ1RP C1RP INP E1RP GND npn13G2 selft=0
 XQ1RN C1RN INN E1RN GND npn13G2 selft=0
-XRERP E1RP TR GND rppd w=2u l=4.81u
-XRERN E1RN TR GND rppd w=2u l=4.81u
+XRERP E1RP TR GND rppd w=4u l=9.88u
+XRERN E1RN TR GND rppd w=4u l=9.88u
 XMTR TR VTS GND GND sg13_hv_nmos w=10u l=0.45u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XQ2RP BRN VCB C1RP GND npn13G2 selft=0
 XQ2RN BRP VCB C1RN GND npn13G2 selft=0
 XMKRP C1RP VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKRN C1RN VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRLRP VRC BRP GND rppd w=2u l=4.04u
-XRLRN VRC BRN GND rppd w=2u l=4.04u
+XRLRP VRC BRP GND rppd w=4u l=8.35u
+XRLRN VRC BRN GND rppd w=4u l=8.35u
 
 * The common resistor carries 2*I_0 and drops (I_H + 10 uA)*R_L, so B' sits at B's hold level in both phases.
-XRC VCC VRC GND rppd w=4u l=4.18u            $ 289 ohm, 2*I_0*R_C = (I_H + keep-alive)*R_L
+XRC VCC VRC GND rppd w=4u l=4.33u            $ 299 ohm, 2*I_0*R_C = (I_H + keep-alive)*R_L
 
 * BANDWIDTH
-* B's pole is set for a track bandwidth of about 6 GHz at tt and 4.5 GHz at ss_hot, not for the
+* B's pole is set for a track bandwidth of about 5.7 GHz at tt and 4.4 GHz at ss_hot, not for the
 * most the devices give, since the input stage's noise is sampled over it.
-XCBP BP GND cap_cmim w=2.6u l=2.6u           $ 10.6 fF
-XCBN BN GND cap_cmim w=2.6u l=2.6u
-XCBRP BRP GND cap_cmim w=2.6u l=2.6u
-XCBRN BRN GND cap_cmim w=2.6u l=2.6u
+XCBP BP GND cap_cmim w=2.4u l=2.4u           $ 9.2 fF
+XCBN BN GND cap_cmim w=2.4u l=2.4u
+XCBRP BRP GND cap_cmim w=2.4u l=2.4u
+XCBRN BRN GND cap_cmim w=2.4u l=2.4u
 
 * WIRE LOADS
 XCWBP BP GND cparasitic c=5f

@@ -24,8 +24,8 @@ followers' base-emitter junctions.
 In track (CLKP above CLKN) the follower current I_S flows from the hold node H through the
 track cascode, so each follower Q_F drives its hold capacitor from B. At the hold edge I_S
 is dumped into the follower rail and a separate current I_H pulls B down by I_H·R_L
-(0.6 V), which turns Q_F off. A replica input stage drives B'± with B's own gain and pole,
-0.6 V lower, so B'∓ sits at B∓'s hold level in both phases. Each replica Q_R± has the
+(0.64 V), which turns Q_F off. A replica input stage drives B'± with B's own gain and pole,
+0.64 V lower, so B'∓ sits at B∓'s hold level in both phases. Each replica Q_R± has the
 follower's size, its emitter on H± and its base on B'∓, so in hold it couples the opposite
 signal through an equal junction and the follower's feedthrough cancels. In track the
 replica sits more than 0.3 V below conduction.
