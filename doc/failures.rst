@@ -463,3 +463,18 @@ Moving VCB's .nodeset from VCC - 0.87 V to its new level of VCC - 0.79 V stopped
 point at tt in track_ac, sfdr and im3 ('timestep too small', a singular matrix at a buffer diode)
 in the first whole sign-off run of the new stage. The old guess converged, so it was put back.
 The start bench, which has no guess at all, converged at every corner.
+
+B' against B in mismatch, and the hold margin at ff_cold
+--------------------------------------------------------
+
+The second whole sign-off run of the new stage (run L) met replica_drive at the nominal devices
+(0.2 to 0.9 %), but mismatch sample 7 took B' 1.9 to 2.1 % off B at every corner, over the 2 %
+project row at ss, ss_hot and tt. Each side now has two gain-setting resistors of its own, R_E and
+R_L, and at 2 µm wide their mismatch moved the main and replica gains apart. Both are now 4 µm wide
+at the same values, and `signoff sim` of feedthrough at ss gave 1.35 % at worst.
+
+The same run gave a hold margin of 0.303 V at ff_cold in low power (sample 5) against the 0.3 V
+row, and the wider resistors took it to 0.298 V. The hold step I_H·R_L is a fixed current in a
+resistor that is 11 % low at ff_cold, while the pair's gain of 0.78 puts more swing on B than the
+old 0.5 did. I_H is now 1.15 mA (hold step 0.64 V at tt), which gave 0.321 V, at the cost of
+0.36 mW in each mode.

@@ -46,14 +46,15 @@ Parameters
 
    * - Parameter
      - Block run
-     - tt, fast (run I of the README, extracted core)
+     - tt, fast (run M of the README, extracted core)
    * - I_c, I_0, alpha, buffer current
      - operating point of the macro in track, clock parked
-     - 2.007 mA, 0.992 mA, 0.9985, 3.15 mA
+     - 2.007 mA, 1.086 mA, 1.0002, 3.14 mA
    * - g1, g2, g3 of follower, buffer and pair device
      - one npn13G2 cell at its current and terminal voltages, V_BE swept over ±20 % of the
        emitter current and fitted to fifth order, then reverted
-     - follower r_e 31.1 Ω, g2 0.118 A/V², g3 -0.33 A/V³ (an ideal junction: 1.50 and 19.4)
+     - follower r_e 31.1 Ω, g2 0.118 A/V², g3 -0.33 A/V³ (an ideal junction: 1.50 and 19.4);
+       pair r1 60.0 Ω, r3 7.07e6 V/A³
    * - tau_F
      - the same cell's base-emitter capacitance at 0.8 and 1.2 times its current, over the
        change in g_m
@@ -61,21 +62,21 @@ Parameters
    * - C_hold, buffer load
      - phase of the macro's AC response from B to H (and H to the output) at the lower tone,
        solved for C with equation 2
-     - 621 fF, 496 fF
+     - 621 fF, 497 fF
    * - R_D, R_L
      - the input stage's own XREP (R_D is twice it) and XRLP lines taken from the run's
        netlist, alone at the corner
-     - 2199 Ω, 552 Ω
+     - 1316 Ω, 559 Ω
    * - C_B
      - phase of the macro's AC response at B
-     - 0.08 fF (effective; the emitter node's zero cancels B's pole)
+     - 36.4 fF (effective)
    * - k2
      - common mode on B against a static differential input from -0.15 to 0.15 V, fitted to
        fourth order
-     - see below
+     - -4.12e-3 /V
    * - q2
      - one tone of 0.15 V, common mode on B fitted at twice the tone, less k2
-     - see below
+     - (-4.06 - 0.31j)e-14 s/V
    * - C_je in hold, buffer beta
      - the follower cell with B one hold step (0.6 V) down; the buffer cell's operating point
      - for the hold-mode estimates
@@ -119,18 +120,50 @@ still as a charge q2, from the single tone less k2.
 Agreement
 ---------
 
-Run I of the README put the model within 3 dB of the transistors at every corner and both
-modes, 2.96 dB at worst (ff, fast). There the model's IM3 at B is 1.8 dB under the transistors'
-and 30° off in phase, and at H 3.9 dB over. At every other point the model's IM3 is 0.1 to
-2.0 dB under the transistors', so there the model is slightly optimistic. The 1.5 dB budget for
-the agreement is not had at ss, ss_hot and ff. We suspect the tails' common mode also mixes
-inside the pair, where the model has only its static cubic, but this was not shown.
+Run M of the README (the clean-clone CI of commit 0d25d78, extracted core) gives these, with two
+tones of 0.15 V each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast: transistors, model, error
+     - Low power: transistors, model, error
+   * - tt
+     - -72.5, -74.0 dBc, 1.44 dB
+     - -77.3, -78.1 dBc, 0.82 dB
+   * - ss
+     - -71.5, -73.3 dBc, 1.82 dB
+     - -77.2, -78.4 dBc, 1.14 dB
+   * - ss_hot
+     - -67.2, -70.2 dBc, 3.10 dB
+     - -74.4, -76.1 dBc, 1.73 dB
+   * - ff
+     - -72.7, -75.1 dBc, 2.41 dB
+     - -77.0, -78.2 dBc, 1.18 dB
+   * - ff_cold
+     - -77.2, -78.2 dBc, 0.98 dB
+     - -79.5, -80.3 dBc, 0.80 dB
+
+The model is optimistic everywhere, by the most at ss_hot in fast mode, where it misses the
+locked 3 dB by 0.10 dB. There it is 5.2 dB under the transistors at B (-81.3 against -76.1 dBc)
+while its static pair agrees with a base sweep of one side of the pair, so the missing third
+order in the input stage grows with frequency and temperature. At tt the model matches a two-tone
+run of the macro with the schematic core at H within 0.05 dB, and the extracted core is 1.35 dB
+worse there, so part of the rest comes from the drawn core's parasitics. Neither cause was found;
+doc/attempts/im3_model_ss_hot.rst records three attempts. The row is in signoff/pending, and the
+1.5 dB budget is not had at ss, ss_hot and ff in fast mode, nor at ss_hot in low power.
+
+The earlier input stage's 2.96 dB at ff came with split tails whose base line carried the common
+mode; that stage is gone, and its cause was not found either.
 
 IM3 against frequency and current
 ---------------------------------
 
 `make im3-sweep` (run on 2026-12-21 at tt in fast mode, extracted core, 27 points, none failed)
-wrote doc/im3_sweep.csv and doc/plots/im3_sweep.png.
+wrote doc/im3_sweep.csv and doc/plots/im3_sweep.png. That run was on the earlier input stage
+(split tails, pair gain 0.5) and has not been repeated on this one, so its figures below describe
+that circuit.
 
 * Against frequency the model is flat near -92 dBc up to about 0.4 GHz, where the input pair's
   static cubic sets it, dips to -93 dBc near 0.6 GHz, where the follower's rising term starts to
@@ -151,6 +184,12 @@ differential output noise from 1 MHz to 200 GHz. All of it folds into the held s
 the sampler's bandwidth is far wider than half the sample rate. The SNR estimate is the
 full-scale output sine (0.6 Vppd at the input, times the gain) over that noise. The kT/C of
 the hold capacitors alone, ``2*k*T/C_hold`` differential, is printed beside it.
+
+cowhold/noise.py breaks the output noise down by device. The noise deck asks ngspice for every
+element's output noise density (a points-per-summary count of 1 on the .noise line), and the
+module integrates each over frequency, groups them by block and kind, and checks that the parts
+add up to the integrated total and that total to ngspice's onoise_total. The output buffer's own
+devices are the part that is not held with the sample; everything else is.
 
 Hold-mode estimates
 -------------------

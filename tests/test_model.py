@@ -246,3 +246,11 @@ def test_input_stage_common_mode_adds_its_static_part():
     assert stage.common_mode(0.0, 0.0) == pytest.approx(0.03)
     swapped = model.InputStage(1e-3, 1420.0, 550.0, 5e-15, 54.0, 1e5, 0.998, q2_re=2e-12, q2_im=-1e-12, k2=-0.03)
     assert swapped.common_mode(0.0, 0.0) == pytest.approx(-0.03)
+
+
+def test_committed_table_serves_every_corner_and_mode():
+    table = model.read_table()
+    for corner in ("tt", "ss", "ss_hot", "ff", "ff_cold"):
+        for mode in ("fast", "lp"):
+            value = model.im3(corner=corner, mode=mode, table=table)
+            assert -110 < value < -40

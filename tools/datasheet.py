@@ -582,7 +582,7 @@ def verdict_text(run):
 INTRODUCTION = """\
 cowhold is a fully differential bipolar track-and-hold on IHP SG13G2 at 3.3 V, built for the
 IF-sampling ADC of a microwave receiver. It samples at 2 GS/s in its fast mode and at 500 MS/s
-in its low-power mode (MODE high), and EN powers it down. An rsil-degenerated input pair
+in its low-power mode (MODE high), and EN powers it down. An input pair with resistive tails
 drives a switched-emitter-follower pair onto cap_cmim hold capacitors, and a cascoded
 emitter-follower buffer, which stays on during hold, drives the outputs. Cross-coupled replica
 npn13G2 junctions cancel the hold-mode feedthrough of the followers' base-emitter junctions."""

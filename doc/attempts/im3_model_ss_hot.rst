@@ -5,7 +5,8 @@ The locked row im3_model asks the model's two-tone IM3 to agree with the transis
 3 dB at every corner and both modes. With the resistive-tail input stage, run L of the README
 (the whole sign-off run on the extracted core, commit 1057eb9) gives 3.08 dB at ss_hot in fast
 mode: the transistors -67.2 dBc, the model -70.3 dBc. Every other corner and mode agrees within
-1.94 dB. At ss_hot the model is 5.0 dB under the transistors at B (-81.3 against -76.2 dBc) and
+1.94 dB. Run M, the clean-clone CI of commit 0d25d78 with the tail and load resistors widened
+and I_H at 1.15 mA, gives 3.10 dB there (-67.2 against -70.2 dBc). At ss_hot the model is 5.0 dB under the transistors at B (-81.3 against -76.2 dBc) and
 3.2 dB under at H, while at tt it is within 0.2 dB at B. So most of the miss is in the input
 stage at ss_hot, and it is not in the pair's static expansion, which the attempts below checked.
 

@@ -82,7 +82,7 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 | VCC | 3.135 to 3.465 V |
 | INP, INN | common mode 1.65 V, full scale 0.6 Vppd, 50 Ω source per side |
 | CLKP, CLKN | CML, common mode 1.4 V, 0.5 V peak-to-peak per side, 50 Ω source, track while CLKP > CLKN |
-| OUTP, OUTN | gain 0.47 at tt, 0.38 to 0.62 over corners (function bench, extracted core); 200 fF load each |
+| OUTP, OUTN | gain 0.765 at tt, 0.752 to 0.783 over corners (function bench, run M, extracted core); 200 fF load each |
 | IREF | 100 µA into the pin |
 | MODE | 0 for 2 GS/s, VCC for 500 MS/s |
 | EN | VCC on, 0 off |
@@ -108,118 +108,106 @@ points the core's extracted key at that netlist.
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models and junction areas. "Extracted"
-means the drawn core extracted by Magic (capacitance only) with the other blocks as schematics;
-"schematic" means every block a schematic. The runs, all on 2026-12-20:
+Every figure below comes from ngspice with the kit's models and junction areas, on the drawn
+core extracted by Magic (capacitance only) with the other blocks as schematics. The runs, all on
+2026-12-21:
 
-- Run A: the whole `signoff run` of signoff/cowhold.toml on commit e02d824, in the working tree
-  (extracted). Its circuit differs from this one only in the bias block's power-down parts
-  (a pull-up then on the tail reference's PMOS gate, no power-down sink there, a weaker driver
-  of the pull-ups' gates), all of which are off or static while EN stays high. So it stands for
-  the benches that keep EN high: function, track_ac, sfdr, sfdr_floor, feedthrough, settle and
-  droop.
-- Run C: `signoff sim` of start, park and enable on every corner (extracted), working tree of
-  commit fb729ae with the power-down sink added, before the stronger gate driver. It stands for
-  start, where EN never falls.
-- Run D: `signoff sim --schematic` of every bench on every corner and sample, on the circuit of
-  run C.
-- Run E: `signoff sim` of enable and park on every corner (extracted), this circuit.
-- Run F: `signoff sim --schematic` of enable and park on every corner, this circuit.
-- Run G: `signoff sim` of tools/runs.toml, enable and park at the four crossed corners
-  (extracted), this circuit; its ss_cold_high corner is the ss corner at 3.465 V.
-- Run I (2026-12-21): `signoff sim` of the im3 bench on every corner, both modes (extracted),
-  this circuit, with the model and bench of commit 2790e16.
-- Run J (2026-12-21): the clean-clone `.ci/run` of commit 2790e16. Its spec check passed all
-  33 items, its im3 figures equal run I's, and doc/datasheet.md is generated from its run
-  folder. Its verdict was FAIL only because the first planted fault
-  for the model stopped the simulator at one corner (doc/failures.rst); that fault was
-  replaced.
-- Run K (2026-12-21): the clean-clone `.ci/run` of commit 3080b65, with the replaced fault.
-  SIGNOFF PASS on both configurations (spec 33 of 33, faults 2 of 2), the same im3 figures
-  as runs I and J.
+- Run M: the clean-clone `.ci/run` of commit 0d25d78 (this circuit), with an empty HOME and a copy
+  of the locked files beside the clone. doc/datasheet.md and cowhold/parameters.csv are generated
+  from its run folder. Its verdict was SIGNOFF FAIL (spec 25 of 36 items, faults 2 of 2), listed
+  below; it took 53 minutes.
+- Run L: `signoff run` of signoff/cowhold.toml on commit 1057eb9 in the working tree, stopped
+  during its start bench once the other benches had run. Its circuit had tail and load resistors
+  2 µm wide, 10.6 fF on B and I_H at 1.1 mA; doc/failures.rst says what it found.
+- Hand-run decks of the macro (a wake from power-down with the clock parked in hold, operating
+  points with EN low, two-tone runs with the schematic core) at single corners, named where used.
 
-Run H, the clean-clone `.ci/run` of commit d12f8ac (the circuit of runs E to G), reran every row
-on the extracted core at every corner. Its worst figures are those of the extracted column
-below, to the digits shown, for every row it judges; the row at ss and 3.465 V gave 1.445 V
-there as in run G. tt is 3.3 V and 27 C.
+The runs of the earlier input stage (split transistor tails), runs A to K, are described in the
+README of commit 125cd94. tt is 3.3 V and 27 C.
 
-| Row | Limit | tt, fast | tt, low power | Worst, extracted | Run | Worst, schematic | Run |
-|---|---|---|---|---|---|---|---|
-| Function, fit error | ≤ 1 %FS | 0.0049 %FS | 0.0021 %FS | 0.0070 %FS (ff_cold, fast) | A | 0.0067 %FS (ff_cold, fast) | D |
-| Track bandwidth | ≥ 3 GHz | 8.18 GHz | | 6.38 GHz (ss_hot) | A | 7.22 GHz (ss_hot) | D |
-| Track peaking, 10 MHz to 40 GHz | ≤ 1 dB (project) | 0.00 dB | | 0.042 dB (ff) | A | 0.140 dB (ff) | D |
-| Gain at 1 GHz against 10 MHz | ±0.5 dB (project) | -0.001 dB | | -0.027 dB (ss) | A | +0.016 dB (ff) | D |
-| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 79.3 dBc | 90.0 dBc | 75.4 dBc fast (ss_hot), 84.5 dBc low power (ff_cold) | A | 75.7 dBc fast (ss_hot), 84.5 dBc low power (ff_cold) | D |
-| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 77.2 dBc worst | | tt only | A | 78.2 dBc worst | D |
-| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | -58.7 dB | -58.7 dB | -58.5 dB (ss, low power, sample 2) | A | -58.3 dB (ss_hot, fast, sample 1) | D |
-| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.011 mV | 0.027 mV | 0.050 mV (ss_hot, low power) | A | 0.054 mV (ss_hot, low power) | D |
-| Power, tt | ≤ 125 mW, ≤ 36 mW | 59.5 mW | 35.5 mW | typical only | A | 59.5, 35.5 mW | D |
-| Model IM3 against the transistors, 0.15 V per tone | ≤ 3 dB | 0.18 dB | 0.32 dB | 2.96 dB (ff, fast) | I | not run | |
-| Largest npn13G2 V_CE, im3 bench | ≤ 1.5 V | 1.176 V | 1.175 V | 1.260 V (ss, fast) | I | not run | |
-| Largest npn13G2 V_CE, enable bench | ≤ 1.5 V | 1.370 V | 1.344 V | 1.486 V (ff_cold, fast, hold cascode on waking) | E | 1.484 V (ff_cold, low power) | F |
-| The same at ss and 3.465 V | ≤ 1.5 V (project) | | | 1.445 V fast, 1.435 V low power | G | not run | |
-| Largest npn13G2 V_CE, other locked benches | ≤ 1.5 V | 1.198 V | 1.194 V | 1.284 V (feedthrough, ss, sample 5) | A | 1.287 V (feedthrough, ss, sample 5) | D |
-| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.401 V | 0.433 V | 0.382 V (ff_cold, fast) | A | 0.380 V (ff_cold, fast) | D |
-| Hold margin, held at the crest, 8 samples | ≥ 0.3 V (project) | 0.455 V | 0.444 V | 0.344 V (ff_cold, low power, sample 5) | A | 0.348 V (ff_cold, low power, sample 5) | D |
-| B' against B in hold, 8 samples | ≤ 2 % (project) | 1.72 % | 1.72 % | 1.79 % (ss, fast, sample 8) | A | 1.80 % (ss, fast, sample 8) | D |
-| Replica junction leakage in track | ≤ 0.1 % (project) | 0.0058 % | | 0.0079 % (ss) | A | 0.0080 % (ss) | D |
-| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.072 mV | | 0.106 mV (ss) | A | 0.112 mV (ss) | D |
-| Supply current with EN low | ≤ 100 µA (project) | 78.2 µA | 77.4 µA | 91.8 µA (ff, fast) | E | 91.6 µA (ff, fast) | F |
-| Wake, EN rising to held samples within 1 %FS | ≤ 200 ns (project) | 33.4 ns | 18.7 ns | 37.9 ns (ss_hot, fast) | E | 36.4 ns (ss_hot, fast) | F |
-| Mode change, to held samples within 1 %FS | ≤ 50 ns (project) | 0.45 ns | 0.70 ns | 14.0 ns (ss_hot, fast) | E | 12.5 ns (ss_hot, fast) | F |
-| Start with no starting guess, clock in hold | ≤ 1 %FS (project) | 0.0013 %FS | 0.0016 %FS | 0.0030 %FS (ff_cold, low power, EN low at time zero) | C | 0.0030 %FS (ff_cold, low power) | D |
-| Largest V_CE through that start | ≤ 1.5 V (project) | 1.478 V | 1.464 V | 1.490 V (ff_cold, fast, EN low at time zero, hold cascode) | C | 1.493 V (ff_cold, fast) | D |
-| Largest V_CE, EN dropped and raised with the clock parked | ≤ 1.5 V (project) | 1.319 V | 1.317 V | 1.456 V (ff_cold, low power, input cascode) | E | 1.458 V (ff_cold, low power) | F |
+| Row | Limit | tt, fast | tt, low power | Worst, run M |
+|---|---|---|---|---|
+| Function, fit error | ≤ 1 %FS | 0.0052 %FS | 0.0050 %FS | 0.011 %FS (ss_hot, fast) |
+| DC gain, fitted | 0.677 to 0.853 (project, 0.76 ± 1 dB) | 0.765 | 0.770 | 0.752 (ss_hot, fast) to 0.783 (ff_cold, low power) |
+| SNR at full scale, .noise estimate | ≥ 47 dB (project) | 48.9 dB | 51.3 dB | 48.1 dB (ff, fast) |
+| Track bandwidth | ≥ 3 GHz; ≥ 4 GHz (project) | 5.65 GHz | | 4.32 GHz (ss_hot) |
+| Track peaking; gain at 1 GHz | ≤ 1 dB; ±0.5 dB (project) | 0 dB; -0.07 dB | | 0 dB; -0.13 dB (ss_hot) |
+| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 78.6 dBc | 80.5 dBc | 70.1 dBc fast (ss_hot); 77.6 dBc low power (ss_hot), ff gave no value |
+| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 78.0 dBc worst | | sample 2 gave no value |
+| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | | | -56.0 dB (ss, low power), 1 of 80 runs gave no value |
+| Hold margin; B' against B, 8 samples | ≥ 0.3 V; ≤ 2 % (project) | | | 0.321 V (ff_cold, low power); 1.37 % (ss_hot) |
+| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.018 mV | 0.034 mV | 0.10 mV (ss_hot, low power) |
+| Power, tt | ≤ 125 mW, ≤ 36 mW | 58.5 mW | 33.8 mW | typical only |
+| Model IM3 against the transistors | ≤ 3 dB | 1.44 dB | 0.82 dB | 3.10 dB (ss_hot, fast), listed |
+| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.395 V | 0.422 V | 0.360 V (ss, fast) |
+| Replica leakage in track | ≤ 0.1 % (project) | 0.0087 % | | 0.010 % (ss) |
+| Supply current with EN low, settled | ≤ 100 µA (project) | 56.6 µA | 56.6 µA | 74.0 µA (ff_cold) |
+| Wake; mode change | ≤ 200 ns; ≤ 50 ns (project) | 30.0 ns; 0.45 ns | 16.7 ns; 0.70 ns | 35.0 ns; 12.4 ns (ss_hot, fast), ff in low power gave no value |
+| Start with no starting guess | ≤ 1 %FS (project) | 0.0081 %FS | 0.0086 %FS | 0.025 %FS (ss_hot, low power) |
+| Largest npn13G2 V_CE, enable; start; park | ≤ 1.5 V | 1.208; 1.480; 1.226 V | 1.204; 1.470; 1.220 V | 1.354 (ff_cold); 1.480 (tt); 1.474 V (ss) |
+| Largest V_CE, every other bench | ≤ 1.5 V | 1.21 V | 1.21 V | 1.32 V (feedthrough, ff) |
+| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.14 mV | | 0.21 mV (ss) |
 
-The model and the transistors, two tones of 0.15 V each (0.94 and 0.98 GHz fast, 0.22 and
-0.26 GHz low power), run I on the extracted core. The IM3 is the worse product over the mean
-tone, and floor_dbc, the same deck on an ideal path, is -180.5 dBc fast and -202.2 dBc low
-power at every corner. doc/model.rst describes the model and its block runs.
+The IM3 rows use two tones of 0.15 V each (0.94 and 0.98 GHz fast, 0.22 and 0.26 GHz low power).
+doc/model.rst has the model's agreement at every corner. The SNR is an estimate from .noise of the
+track-mode macro integrated from 1 MHz to 200 GHz at the output, since ngspice has no periodic
+noise analysis.
 
-| Corner | Fast: transistors | Model | Error | Low power: transistors | Model | Error |
-|---|---|---|---|---|---|---|
-| tt | -86.0 dBc | -86.2 dBc | 0.18 dB | -90.7 dBc | -91.0 dBc | 0.32 dB |
-| ss | -79.0 dBc | -81.0 dBc | 1.98 dB | -86.3 dBc | -87.7 dBc | 1.39 dB |
-| ss_hot | -81.4 dBc | -83.1 dBc | 1.69 dB | -94.9 dBc | -96.9 dBc | 2.02 dB |
-| ff | -93.8 dBc | -90.8 dBc | 2.96 dB | -92.3 dBc | -92.4 dBc | 0.13 dB |
-| ff_cold | -83.0 dBc | -84.3 dBc | 1.35 dB | -85.2 dBc | -86.2 dBc | 0.98 dB |
+### Noise at tt in fast mode
 
-The model's IIP3 is 31.0 to 38.9 dBm (ss fast to ss_hot low power, into 100 Ω differential).
-Its noise estimate, from .noise of the track-mode circuit integrated from 1 MHz to 200 GHz at
-the output, is 0.61 to 0.87 mV rms, an SNR at full scale of 40.4 dB (ff, fast) to 45.9 dB
-(ff_cold, low power) and 41.9 dB at tt in fast mode. The kT/C of the hold capacitors alone is
-0.10 to 0.13 mV. These are estimates, since ngspice has no periodic noise analysis.
+Run M's im3 bench integrates every device's noise1 spectrum. The parts add up to the integrated
+onoise_spectrum (0.591 mV) to within 1e-13 %, and that to ngspice's onoise_total to 0.37 %. The
+output buffer's own devices make 16.5 % of the noise power (0.240 mV), which is not held; the rest
+(0.540 mV) is held with the sample.
 
-The DC gain from INP/INN to OUTP/OUTN is 0.468 at tt and spans 0.382 (ss_hot) to 0.620 (ff_cold,
-low power), because R_L is rppd and R_D is rsil (function bench, run A).
+| Device | Block | Share of the output noise power |
+|---|---|---|
+| R_L, each side | input stage | 16.2 % |
+| R_E, each side | input stage | 11.3 % |
+| Q1, each side | input stage | 3.2 % |
+| each of the buffer's six follower cells | output buffer | 2.0 % |
 
-The supply current with EN low rose by about 2 µA from run C to run E (76.2 to 78.2 µA at tt).
-The bench averages it over the 15 ns before EN rises; we take the rise to be the weak dividers
-under VCB and VCT still settling in that window, now that they start nearer their own levels,
-but a longer window was not run.
+By block: input stage 68.1 %, output buffer 16.5 %, core 10.4 %, clock switch 3.3 %, the bench's
+50 Ω sources 1.7 %.
 
-Some margins asked for in this version are not had:
-- The enable bench reaches 1.486 V at ff_cold in fast mode (run E), against the 1.45 V margin,
-  on the hold cascode as the macro wakes: the tails still wake a few ns after the VCB mirror,
-  while the hold cascode's emitter is held down by the first hold phases and B is still near
-  VCC. Starts with EN low at time zero reach 1.490 V at ff_cold (run C) on the same device, and
-  park 1.456 V (run E) on the input cascodes. Three changes to the wake order were tried and
-  are recorded in doc/failures.rst.
-- Low-power power is 35.5 mW at tt, under the 36 mW limit but not under the 34.2 mW margin.
-  Halving the cascode-base paths' current saved 1.27 mW but pushed the hold cascode past 1.5 V
-  on waking, so it was taken back (doc/failures.rst).
-- The model agrees with the transistors within 2.96 dB at ff in fast mode, inside the
-  specification's 3 dB but not the 1.5 dB asked for. At ff the model's IM3 at H is 3.9 dB above
-  the transistors'; the cause was not found.
-- The noise estimate gives an SNR of 40.4 to 45.9 dB at full scale, under the 47 dB target.
-  The hold capacitors' kT/C is 0.10 to 0.13 mV of the 0.61 to 0.87 mV, so most of it is the
-  circuit's own noise over the track bandwidth; it was not broken down by device.
-- One crossed corner misses (doc/corners.rst): the follower headroom at ss with fast passives
-  (0.267 V). Four attempts are recorded in doc/attempts/. A load 28 % larger meets it at that
-  corner but puts 1.528 V on an npn13G2 in the enable bench at ff_cold, so it was not taken.
+### Margins not had
 
-signoff/pending lists that crossed miss. The margins above are not rows of the specification,
-so they are not on that list.
+- The model misses the locked 3 dB at ss_hot in fast mode by 0.10 dB (3.10 dB, run M). Three
+  attempts are recorded in doc/attempts/im3_model_ss_hot.rst, and the row is in signoff/pending
+  for the owner's decision on out_of_reach. The 1.5 dB budget is not had at ss, ss_hot and ff in
+  fast mode, nor at ss_hot in low power.
+- The hold cascode's keep-alive still flows in B: 7 µA mirrored plus a 2 to 3.5 µA trickle, against
+  50 µA before. Removing it needs a feeder for the hold cascode's emitter that turns off in hold.
+- The follower headroom at ss in fast mode is 0.360 V against the project row's 0.35 V (run M), and
+  the crossed corner ss_passives_fast misses it at 0.341 V (doc/corners.rst).
+- The hold margin at ff_cold in low power is 0.321 V against 0.3 V, and the largest V_CE on
+  waking is 1.480 V (start, tt, the track cascode), above the 1.45 V aimed at.
+- Three runs of run M gave no value. At ff in low power the sfdr and enable transients stopped
+  with 'Timestep too small' on the replica cascode Q2RP, which sits near saturation there: B' is
+  80 mV under B's hold level at ff, since the resistive tails run 16 % high while I_H stays fixed.
+  Mismatch sample 2 at tt lost its operating point in feedthrough (low power) and sfdr (fast).
+  Both came with the last change (tail and load resistors widened, I_H raised to 1.15 mA); run L,
+  before it, finished the same runs. The rows they feed are listed in signoff/pending.
+- The im3 sweep (doc/im3_sweep.csv) was not run again on this circuit, so its figures are the
+  earlier input stage's.
+- CI takes 53 minutes on 8 cores (run M), against the 45 minutes asked for. Its CPU-minutes by
+  bench are in the table below.
+
+signoff/pending lists the model row, the rows that gave no value, the crossed miss and the
+project items above.
+
+| Bench | Runs | CPU-minutes, run M |
+|---|---|---|
+| sfdr | 13 | 134 |
+| enable | 12 | 65 |
+| start | 20 | 56 |
+| im3 | 10 | 44 |
+| park | 20 | 31 |
+| feedthrough | 80 | 22 |
+| function | 10 | 13 |
+| settle | 10 | 5 |
+| droop, track_ac, sfdr_floor | 12 | 3 |
+| faults (track_ac and function at every corner) | 20 | about 15 |
 
 ## Setting up and running
 
