@@ -478,3 +478,18 @@ row, and the wider resistors took it to 0.298 V. The hold step I_H·R_L is a fix
 resistor that is 11 % low at ff_cold, while the pair's gain of 0.78 puts more swing on B than the
 old 0.5 did. I_H is now 1.15 mA (hold step 0.64 V at tt), which gave 0.321 V, at the cost of
 0.36 mW in each mode.
+
+Runs that gave no value in the clean-clone CI
+---------------------------------------------
+
+The clean-clone CI of commit 0d25d78 (run M) ended SIGNOFF FAIL on runs that gave no value, not
+on a missed figure. At ff in low power the sfdr and enable transients stopped with 'Timestep too
+small' on the replica cascode Q2RP. A hand-run operating point in hold at ff, low power, with a
+full-scale DC input gives that cascode 0.25 V of V_CE: B' sits 80 mV under B's hold level at ff,
+because the resistive tails run 16 % high there while I_H stays fixed, and the last change (I_H
+from 1.1 to 1.15 mA, with R_C raised to match) took B' 40 mV lower again. Mismatch sample 2 at tt
+also lost its operating point in feedthrough (low power) and sfdr (fast). Run L, on the circuit
+before that change, finished the same runs. Neither was mended in this version, and every row they
+feed is listed in signoff/pending. A mend would centre B' on B's hold level over the corners (I_H
+following the tails, or R_C set for ff rather than tt) and give the replica cascode its headroom
+back before the hold margin is taken from I_H again.
