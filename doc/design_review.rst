@@ -336,8 +336,8 @@ Review of the signed-off specification
 
 The specification was read again as netlists and runs once it was signed off (findings G1 to
 G10), and the plan for dynamic range that followed was worked by hand and with short runs (P1 to
-P5). Run L is the whole `signoff run` of the low-noise input stage on the extracted core; the
-README lists it with the other runs.
+P5). Run M is the clean-clone CI of the low-noise input stage (commit 0d25d78) on the extracted
+core; the README lists it with the other runs.
 
 .. list-table::
    :header-rows: 1

@@ -44,8 +44,8 @@ noise is then the degeneration's own, where split transistor tails put their noi
 the difference, and the switch sits where the difference has a virtual ground, so it adds neither
 noise nor capacitance to the signal. The tail current is the input common mode less V_BE over R_E,
 1.08 mA at tt. R_L (560 Ω) and R_E are both rppd, so the pair's gain of 0.78 is a resistor ratio
-and the overall gain holds within a few tenths of a dB over the corners. A 10.6 fF cap_cmim on
-each B and B' sets the track bandwidth near 5.7 GHz at tt and 4.4 GHz at ss_hot, for the 3 GHz
+and the overall gain holds within a few tenths of a dB over the corners. A 9.2 fF cap_cmim on
+each B and B' sets the track bandwidth near 5.65 GHz at tt and 4.32 GHz at ss_hot (run M), for the 3 GHz
 row with margin, because the input stage's noise is sampled over that bandwidth. The replica stage
 has the same devices, tails, loads and capacitors. Every other current comes from IREF through
 mirrors. MODE halves I_S and cuts the buffer current from 3 mA to 0.5 mA a side, through a gate
