@@ -6,6 +6,11 @@
 .param vcm_in=1.65
 .param vfs=0.6
 
+* SIMULATOR
+* A 1 Tohm shunt on every node gives the floating emitters a DC path. Without it the operating
+* point failed for mismatch sample 2 at tt and for a start with EN low at ss_hot.
+.option rshunt=1e12
+
 * SUPPLY AND REFERENCE
 VCC vcc 0 {vdd}
 IREF 0 iref 100u

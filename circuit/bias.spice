@@ -1,6 +1,6 @@
 * cowhold bias network
 
-.subckt bias VCC GND IREF MODE EN VGN VGF VCB VCT VBC VTS
+.subckt bias VCC GND IREF MODE EN VGN VGF VCB VCBR VCT VBC VTS
 
 * REFERENCE
 XMREF IREF IREF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ two units for 100 uA, 50 uA a unit
@@ -60,11 +60,18 @@ XMPD VGF MODE GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.
 * 0.83*VCC put over 1.5 V across the input cascodes as the tails ramped.
 XMPCB VCBT STIFFOFF VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ on while EN is high or the tails run
 XRCB1 VCBT VCB GND rppd w=1u l=20.2u         $ 5.33 kohm
-XMCB VCB VGN VCBS GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 60 uA, 0.32 V in R_CB1
+XMCB VCBR VGN VCBS GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 60 uA, 0.32 V in R_CB1
 XMCBS VCBS TAILSUP GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRCB2 VCB VCBD GND rppd w=1u l=100.5u        $ 26.2 kohm, R_CB2/(R_CB1+R_CB2) = 0.83
 XMNCB VCBD STIFFON GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCCB VCB GND cap_cmim w=20u l=20u
+
+* The replica cascodes sit 75 mV under VCB, on the mirror's side of R_CBR. B' runs up to 85 mV
+* under B's hold level at ff, where the tails run high and I_H does not, and on VCB the replica
+* cascode there had 0.25 V of V_CE at full scale, where the transient stalled. The offset leaves
+* with the mirror, before the tails fall and B' rises, and the replica bases draw a constant sum.
+XRCBR VCB VCBR GND rppd w=1u l=4.8u          $ 1.25 kohm, 75 mV at the mirror's 60 uA
+XCCBR VCBR GND cap_cmim w=20u l=20u
 
 * Switch cascode base, stiff for 12 uA of base current while enabled (60 mV).
 XMPCT VCTT STIFFOFF VCC VCC sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u

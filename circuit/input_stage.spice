@@ -1,6 +1,6 @@
 * cowhold input stage and its replica
 
-.subckt input_stage VCC GND INP INN BP BN BRP BRN VCB VTS
+.subckt input_stage VCC GND INP INN BP BN BRP BRN VCB VCBR VTS
 
 * Self-heating is off in every npn13G2 cell. The kit's thermal model gave NaN in the operating
 * point at -40 C and at zero current (a start in hold, EN low). A cell's thermal time constant
@@ -44,8 +44,8 @@ XQ1RN C1RN INN E1RN GND npn13G2 selft=0
 XRERP E1RP TR GND rppd w=4u l=9.88u
 XRERN E1RN TR GND rppd w=4u l=9.88u
 XMTR TR VTS GND GND sg13_hv_nmos w=10u l=0.45u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XQ2RP BRN VCB C1RP GND npn13G2 selft=0
-XQ2RN BRP VCB C1RN GND npn13G2 selft=0
+XQ2RP BRN VCBR C1RP GND npn13G2 selft=0
+XQ2RN BRP VCBR C1RN GND npn13G2 selft=0
 XMKRP C1RP VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKRN C1RN VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRLRP VRC BRP GND rppd w=4u l=8.35u

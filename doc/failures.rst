@@ -489,7 +489,35 @@ full-scale DC input gives that cascode 0.25 V of V_CE: B' sits 80 mV under B's h
 because the resistive tails run 16 % high there while I_H stays fixed, and the last change (I_H
 from 1.1 to 1.15 mA, with R_C raised to match) took B' 40 mV lower again. Mismatch sample 2 at tt
 also lost its operating point in feedthrough (low power) and sfdr (fast). Run L, on the circuit
-before that change, finished the same runs. Neither was mended in this version, and every row they
-feed is listed in signoff/pending. A mend would centre B' on B's hold level over the corners (I_H
-following the tails, or R_C set for ff rather than tt) and give the replica cascode its headroom
-back before the hold margin is taken from I_H again.
+before that change, finished the same runs. Commit 0d25d78 mended neither, and the rows they fed
+stood in signoff/pending until the mends below.
+
+Two mends were tried on hand-run operating points in hold at full scale (low power, extracted core).
+First I_H was made a copy of a scaled tail: an npn13G2 on the input common mode, taken from the
+inputs through two 20 kΩ resistors, with a 34 kΩ rppd emitter resistor, mirrored 46 times onto the
+I_H sinks. B' then stayed within 37 mV of B's hold level at every corner, against -39 to +85 mV
+before, but I_H rose 16 % at ff with the tails, and the main input cascode's V_CE in hold fell from
+0.33 to 0.25 V there. Basing VCB's mirror on the same copy took it back by only 24 mV, so this mend
+was dropped.
+
+The second mend based the replica cascodes on VCBR, a tap 0.8 kΩ down VCB's stiff divider, about
+75 mV under VCB. The replica cascode then had 0.33 V at ff, the main cascode's own figure, and
+`signoff sim` of sfdr and enable at ff finished both modes. The fast-mode sfdr run at ff took 9
+minutes, against 36 minutes in run M, where it had crawled through the same region. But the
+divider carries current as long as the stiff path is on, so the offset stayed while the tails
+died, B' rose toward VCC and the replica cascode's emitter stayed 75 mV low, and the park bench
+put 1.511 V across that cascode at ff_cold (the main cascode's 1.444 V plus the offset). The kept
+mend puts the tap on the mirror's side instead: VCB's 60 µA mirror now draws through a 1.25 kΩ
+rppd from VCB, and VCBR is its drain. The offset (68 to 81 mV over the corners) comes and goes
+with the mirror, which leaves before the tails fall. `signoff sim` of park at ff_cold then gave
+1.459 V, start at ss_hot 1.432 V, enable at ff_cold 1.352 V, and sfdr at ff 80.0 dBc fast and
+79.3 dBc low power. The replica's input pair loses the same 75 mV of its V_CE, which moves neither
+the replica's gain nor its pole, and the two replica cascodes draw a constant sum of base current,
+so the tap carries no signal.
+
+The operating point of mismatch sample 2 at tt failed Newton, gmin stepping and source stepping
+alike, from the benches' starting guess and from a fuller one. A 1 TΩ shunt on every node
+(`.option rshunt`) found it in 7 s, and `signoff sim` of feedthrough at tt then finished all 16
+samples. In a whole `signoff run` of the working tree, a start with EN low at ss_hot in low power,
+which has no starting guess, then failed its operating point the same way, and the shunt found it. The shunt draws a few pA a node and is
+in the include that every macro bench shares.

@@ -50,7 +50,9 @@ row with margin, because the input stage's noise is sampled over that bandwidth.
 has the same devices, tails, loads and capacitors. Every other current comes from IREF through
 mirrors. MODE halves I_S and cuts the buffer current from 3 mA to 0.5 mA a side, through a gate
 line of its own. The input and hold cascodes' base VCB is a mirrored drop plus a fixed fraction
-of VCC below VCC.
+of VCC below VCC. The replica cascodes sit on a tap of VCB's divider about 75 mV lower, because B'
+runs up to 85 mV under B's hold level at ff, where the tails run 16 % high and I_H does not, and
+the replica cascode would otherwise near saturation at the input's crest.
 
 When EN falls, IREF is shunted and every mirror decays. The stiff paths that set VCB and VCT
 stay on until a sense on the gate line shows the mirrors below a tenth of their current. At that
