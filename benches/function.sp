@@ -13,7 +13,8 @@ VINP inp_s 0 SIN({vcm_in} {vfs/4} {fin} {twarm})
 VINN inn_s 0 SIN({vcm_in} {-vfs/4} {fin} {twarm})
 
 .options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
-.tran 2p {tstop}
+* The step is 1/1600 of the input period in fast mode and 1/3200 in low power.
+.tran {2p+2p*lp} {tstop}
 
 .control
 save v(inp_s) v(inn_s) v(clkp) v(clkn)

@@ -26,7 +26,8 @@ RCLKP clkp_s clkp 50
 RCLKN clkn_s clkn 50
 
 .options method=gear reltol=1e-4
-.tran 5p {tstop}
+* With the clock still, the fastest edges are EN's 1 ns ramps.
+.tran 10p {tstop}
 
 .control
 save v(en) v(inp_s) v(inn_s)

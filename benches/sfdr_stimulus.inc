@@ -8,7 +8,7 @@ VINN inn_s 0 SIN({vcm_in} {-vfs/4} {fin} {twarm})
 
 * TOLERANCES
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-17
-* The step is 1/840 of the input period in fast mode and 1/1680 in low power. The sfdr_floor
+* The step is 1/700 of the input period in fast mode and 1/1400 in low power. The sfdr_floor
 * row holds the ideal sampler's floor at this step.
-.param tmax={1.25p+1.25p*lp}
+.param tmax={1.5p+1.5p*lp}
 .tran 1p {tstop} 0 {tmax}
