@@ -46,7 +46,7 @@ Parameters
 
    * - Parameter
      - Block run
-     - tt, fast (run M of the README, extracted core)
+     - tt, fast (run O of the README, extracted core)
    * - I_c, I_0, alpha, buffer current
      - operating point of the macro in track, clock parked
      - 2.007 mA, 1.086 mA, 1.0002, 3.14 mA
@@ -120,7 +120,7 @@ still as a charge q2, from the single tone less k2.
 Agreement
 ---------
 
-Run M of the README (the clean-clone CI of commit 0d25d78, extracted core) gives these, with two
+Run O of the README (the clean-clone CI of commit 18f6e8d, extracted core) gives these, with two
 tones of 0.15 V each:
 
 .. list-table::
@@ -130,29 +130,33 @@ tones of 0.15 V each:
      - Fast: transistors, model, error
      - Low power: transistors, model, error
    * - tt
-     - -72.5, -74.0 dBc, 1.44 dB
-     - -77.3, -78.1 dBc, 0.82 dB
+     - -72.5, -74.0 dBc, 1.43 dB
+     - -77.3, -78.1 dBc, 0.81 dB
    * - ss
-     - -71.5, -73.3 dBc, 1.82 dB
-     - -77.2, -78.4 dBc, 1.14 dB
+     - -71.5, -73.3 dBc, 1.84 dB
+     - -77.2, -78.4 dBc, 1.16 dB
    * - ss_hot
-     - -67.2, -70.2 dBc, 3.10 dB
-     - -74.4, -76.1 dBc, 1.73 dB
+     - -67.2, -70.2 dBc, 3.015 dB
+     - -74.4, -76.1 dBc, 1.69 dB
    * - ff
-     - -72.7, -75.1 dBc, 2.41 dB
-     - -77.0, -78.2 dBc, 1.18 dB
+     - -73.1, -75.1 dBc, 1.99 dB
+     - -77.2, -78.2 dBc, 1.03 dB
    * - ff_cold
      - -77.2, -78.2 dBc, 0.98 dB
      - -79.5, -80.3 dBc, 0.80 dB
 
 The model is optimistic everywhere, by the most at ss_hot in fast mode, where it misses the
-locked 3 dB by 0.10 dB. There it is 5.2 dB under the transistors at B (-81.3 against -76.1 dBc)
+locked 3 dB by 0.015 dB. There it is 5.0 dB under the transistors at B (-81.3 against -76.3 dBc)
 while its static pair agrees with a base sweep of one side of the pair, so the missing third
 order in the input stage grows with frequency and temperature. At tt the model matches a two-tone
 run of the macro with the schematic core at H within 0.05 dB, and the extracted core is 1.35 dB
 worse there, so part of the rest comes from the drawn core's parasitics. Neither cause was found;
 doc/attempts/im3_model_ss_hot.rst records three attempts. The row is in signoff/pending, and the
 1.5 dB budget is not had at ss, ss_hot and ff in fast mode, nor at ss_hot in low power.
+
+At ff in fast mode the transistors gave 0.4 dB less IM3 in run O than in run M (-73.1 against
+-72.7 dBc), with the model unchanged, once the replica cascodes had their headroom back
+(doc/failures.rst); in run M that cascode sat near saturation at the input's crest.
 
 The earlier input stage's 2.96 dB at ff came with split tails whose base line carried the common
 mode; that stage is gone, and its cause was not found either.

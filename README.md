@@ -45,7 +45,7 @@ the difference, and the switch sits where the difference has a virtual ground, s
 noise nor capacitance to the signal. The tail current is the input common mode less V_BE over R_E,
 1.08 mA at tt. R_L (560 Ω) and R_E are both rppd, so the pair's gain of 0.78 is a resistor ratio
 and the overall gain holds within a few tenths of a dB over the corners. A 9.2 fF cap_cmim on
-each B and B' sets the track bandwidth near 5.65 GHz at tt and 4.32 GHz at ss_hot (run M), for the 3 GHz
+each B and B' sets the track bandwidth near 5.65 GHz at tt and 4.31 GHz at ss_hot (run O), for the 3 GHz
 row with margin, because the input stage's noise is sampled over that bandwidth. The replica stage
 has the same devices, tails, loads and capacitors. Every other current comes from IREF through
 mirrors. MODE halves I_S and cuts the buffer current from 3 mA to 0.5 mA a side, through a gate
@@ -84,7 +84,7 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 | VCC | 3.135 to 3.465 V |
 | INP, INN | common mode 1.65 V, full scale 0.6 Vppd, 50 Ω source per side |
 | CLKP, CLKN | CML, common mode 1.4 V, 0.5 V peak-to-peak per side, 50 Ω source, track while CLKP > CLKN |
-| OUTP, OUTN | gain 0.765 at tt, 0.752 to 0.783 over corners (function bench, run M, extracted core); 200 fF load each |
+| OUTP, OUTN | gain 0.765 at tt, 0.752 to 0.783 over corners (function bench, run O, extracted core); 200 fF load each |
 | IREF | 100 µA into the pin |
 | MODE | 0 for 2 GS/s, VCC for 500 MS/s |
 | EN | VCC on, 0 off |
@@ -114,40 +114,43 @@ Every figure below comes from ngspice with the kit's models and junction areas, 
 core extracted by Magic (capacitance only) with the other blocks as schematics. The runs, all on
 2026-12-21:
 
-- Run M: the clean-clone `.ci/run` of commit 0d25d78 (this circuit), with an empty HOME and a copy
-  of the locked files beside the clone. doc/datasheet.md and cowhold/parameters.csv are generated
-  from its run folder. Its verdict was SIGNOFF FAIL (spec 25 of 36 items, faults 2 of 2), listed
-  below; it took 53 minutes.
-- Run L: `signoff run` of signoff/cowhold.toml on commit 1057eb9 in the working tree, stopped
-  during its start bench once the other benches had run. Its circuit had tail and load resistors
-  2 µm wide, 10.6 fF on B and I_H at 1.1 mA; doc/failures.rst says what it found.
+- Run O: the clean-clone `.ci/run` of commit 18f6e8d (this circuit and benches), with an empty
+  HOME and a copy of the locked files beside the clone. doc/datasheet.md and
+  cowhold/parameters.csv are generated from its run folder. Its verdict was SIGNOFF OPEN (spec 35
+  of 36 items, the one open item listed, faults 2 of 2), and it took 42 minutes.
+- Run N: the same for commit 0ef2c05, the same circuit with finer time steps in sfdr (1.25 and
+  2.5 ps), function (2 ps in low power) and park (5 ps). SIGNOFF OPEN, 49 minutes. Its figures match run
+  O's to the digits shown below. The ideal sampler's sfdr floor, which the table leaves out, was
+  94.1 and 90.6 dBc there and 88.0 and 87.4 dBc in run O (fast, low power), against 75 dBc.
+- Run M: the same for commit 0d25d78, before the replica cascodes' tap and the node shunt. Its
+  verdict was SIGNOFF FAIL, on runs that gave no value (doc/failures.rst), and it took 53 minutes.
 - Hand-run decks of the macro (a wake from power-down with the clock parked in hold, operating
   points with EN low, two-tone runs with the schematic core) at single corners, named where used.
 
 The runs of the earlier input stage (split transistor tails), runs A to K, are described in the
 README of commit 125cd94. tt is 3.3 V and 27 C.
 
-| Row | Limit | tt, fast | tt, low power | Worst, run M |
+| Row | Limit | tt, fast | tt, low power | Worst, run O |
 |---|---|---|---|---|
 | Function, fit error | ≤ 1 %FS | 0.0052 %FS | 0.0050 %FS | 0.011 %FS (ss_hot, fast) |
 | DC gain, fitted | 0.677 to 0.853 (project, 0.76 ± 1 dB) | 0.765 | 0.770 | 0.752 (ss_hot, fast) to 0.783 (ff_cold, low power) |
 | SNR at full scale, .noise estimate | ≥ 47 dB (project) | 48.9 dB | 51.3 dB | 48.1 dB (ff, fast) |
-| Track bandwidth | ≥ 3 GHz; ≥ 4 GHz (project) | 5.65 GHz | | 4.32 GHz (ss_hot) |
+| Track bandwidth | ≥ 3 GHz; ≥ 4 GHz (project) | 5.65 GHz | | 4.31 GHz (ss_hot) |
 | Track peaking; gain at 1 GHz | ≤ 1 dB; ±0.5 dB (project) | 0 dB; -0.07 dB | | 0 dB; -0.13 dB (ss_hot) |
-| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 78.6 dBc | 80.5 dBc | 70.1 dBc fast (ss_hot); 77.6 dBc low power (ss_hot), ff gave no value |
-| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 78.0 dBc worst | | sample 2 gave no value |
-| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | | | -56.0 dB (ss, low power), 1 of 80 runs gave no value |
-| Hold margin; B' against B, 8 samples | ≥ 0.3 V; ≤ 2 % (project) | | | 0.321 V (ff_cold, low power); 1.37 % (ss_hot) |
+| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 78.6 dBc | 80.5 dBc | 70.2 dBc fast (ss_hot); 77.7 dBc low power (ss_hot) |
+| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 77.4 dBc worst | | 77.4 dBc (sample 2) |
+| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | | | -60.2 dB (ff, low power, sample 6) |
+| Hold margin; B' against B, 8 samples | ≥ 0.3 V; ≤ 2 % (project) | | | 0.331 V (ff_cold, low power); 1.33 % (ff, low power) |
 | Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.018 mV | 0.034 mV | 0.10 mV (ss_hot, low power) |
 | Power, tt | ≤ 125 mW, ≤ 36 mW | 58.5 mW | 33.8 mW | typical only |
-| Model IM3 against the transistors | ≤ 3 dB | 1.44 dB | 0.82 dB | 3.10 dB (ss_hot, fast), listed |
+| Model IM3 against the transistors | ≤ 3 dB | 1.43 dB | 0.81 dB | 3.015 dB (ss_hot, fast), listed |
 | Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.395 V | 0.422 V | 0.360 V (ss, fast) |
 | Replica leakage in track | ≤ 0.1 % (project) | 0.0087 % | | 0.010 % (ss) |
 | Supply current with EN low, settled | ≤ 100 µA (project) | 56.6 µA | 56.6 µA | 74.0 µA (ff_cold) |
-| Wake; mode change | ≤ 200 ns; ≤ 50 ns (project) | 30.0 ns; 0.45 ns | 16.7 ns; 0.70 ns | 35.0 ns; 12.4 ns (ss_hot, fast), ff in low power gave no value |
+| Wake; mode change | ≤ 200 ns; ≤ 50 ns (project) | 30.0 ns; 0.45 ns | 16.7 ns; 0.70 ns | 35.0 ns; 12.5 ns (ss_hot, fast) |
 | Start with no starting guess | ≤ 1 %FS (project) | 0.0081 %FS | 0.0086 %FS | 0.025 %FS (ss_hot, low power) |
-| Largest npn13G2 V_CE, enable; start; park | ≤ 1.5 V | 1.208; 1.480; 1.226 V | 1.204; 1.470; 1.220 V | 1.354 (ff_cold); 1.480 (tt); 1.474 V (ss) |
-| Largest V_CE, every other bench | ≤ 1.5 V | 1.21 V | 1.21 V | 1.32 V (feedthrough, ff) |
+| Largest npn13G2 V_CE, enable; start; park | ≤ 1.5 V | 1.223; 1.433; 1.214 V | 1.223; 1.426; 1.208 V | 1.352 (ff_cold); 1.458 (ff); 1.492 V (ss) |
+| Largest V_CE, every other bench | ≤ 1.5 V | 1.21 V | 1.20 V | 1.32 V (feedthrough, ff) |
 | Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.14 mV | | 0.21 mV (ss) |
 
 The IM3 rows use two tones of 0.15 V each (0.94 and 0.98 GHz fast, 0.22 and 0.26 GHz low power).
@@ -157,7 +160,7 @@ noise analysis.
 
 ### Noise at tt in fast mode
 
-Run M's im3 bench integrates every device's noise1 spectrum. The parts add up to the integrated
+Run O's im3 bench integrates every device's noise1 spectrum. The parts add up to the integrated
 onoise_spectrum (0.591 mV) to within 1e-13 %, and that to ngspice's onoise_total to 0.37 %. The
 output buffer's own devices make 16.5 % of the noise power (0.240 mV), which is not held; the rest
 (0.540 mV) is held with the sample.
@@ -174,42 +177,41 @@ By block: input stage 68.1 %, output buffer 16.5 %, core 10.4 %, clock switch 3.
 
 ### Margins not had
 
-- The model misses the locked 3 dB at ss_hot in fast mode by 0.10 dB (3.10 dB, run M). Three
+- The model misses the locked 3 dB at ss_hot in fast mode by 0.015 dB (3.015 dB, run O). Three
   attempts are recorded in doc/attempts/im3_model_ss_hot.rst, and the row is in signoff/pending
   for the owner's decision on out_of_reach. The 1.5 dB budget is not had at ss, ss_hot and ff in
   fast mode, nor at ss_hot in low power.
 - The hold cascode's keep-alive still flows in B: 7 µA mirrored plus a 2 to 3.5 µA trickle, against
-  50 µA before. Removing it needs a feeder for the hold cascode's emitter that turns off in hold.
-- The follower headroom at ss in fast mode is 0.360 V against the project row's 0.35 V (run M), and
+  50 µA before. A feeder for the hold cascode's emitter that turns off in hold would be an npn13G2
+  based about 150 mV under VCB, and its collector must sit on the follower rail to keep its V_CE
+  under 1.5 V at ff, so it is a device of the drawn core and waits for the core to be drawn
+  again.
+- The follower headroom at ss in fast mode is 0.360 V against the project row's 0.35 V (run O), and
   the crossed corner ss_passives_fast misses it at 0.341 V (doc/corners.rst).
-- The hold margin at ff_cold in low power is 0.321 V against 0.3 V, and the largest V_CE on
-  waking is 1.480 V (start, tt, the track cascode), above the 1.45 V aimed at.
-- Three runs of run M gave no value. At ff in low power the sfdr and enable transients stopped
-  with 'Timestep too small' on the replica cascode Q2RP, which sits near saturation there: B' is
-  80 mV under B's hold level at ff, since the resistive tails run 16 % high while I_H stays fixed.
-  Mismatch sample 2 at tt lost its operating point in feedthrough (low power) and sfdr (fast).
-  Both came with the last change (tail and load resistors widened, I_H raised to 1.15 mA); run L,
-  before it, finished the same runs. The rows they feed are listed in signoff/pending.
+- The largest V_CE is 1.492 V in the park bench at ss (the input cascode, EN raised again 50 ns
+  after it fell, while the tails still ramp down), against 1.474 V in run M, and 1.458 V in the
+  start bench at ff. Both are above the 1.45 V aimed at. The park figure rose with the replica
+  cascodes' tap, which deepens VCB's dip as EN rises by about 20 mV (hand-run park deck at ss).
 - The im3 sweep (doc/im3_sweep.csv) was not run again on this circuit, so its figures are the
   earlier input stage's.
-- CI takes 53 minutes on 8 cores (run M), against the 45 minutes asked for. Its CPU-minutes by
-  bench are in the table below.
 
-signoff/pending lists the model row, the rows that gave no value, the crossed miss and the
-project items above.
+signoff/pending lists the model row, the crossed miss and the project items above.
 
-| Bench | Runs | CPU-minutes, run M |
+| Bench | Runs | CPU-minutes, run O |
 |---|---|---|
-| sfdr | 13 | 134 |
-| enable | 12 | 65 |
-| start | 20 | 56 |
-| im3 | 10 | 44 |
-| park | 20 | 31 |
-| feedthrough | 80 | 22 |
-| function | 10 | 13 |
+| sfdr | 13 | 101 |
+| enable | 12 | 57 |
+| start | 20 | 47 |
+| im3 | 10 | 35 |
+| feedthrough | 80 | 21 |
+| park | 20 | 15 |
+| function | 10 | 10 |
 | settle | 10 | 5 |
 | droop, track_ac, sfdr_floor | 12 | 3 |
-| faults (track_ac and function at every corner) | 20 | about 15 |
+| faults (track_ac and function at every corner) | 15 | 8 |
+
+Run O took 42 minutes on 8 cores: the spec check 2303 s, the faults 149 s, and the rest (the
+virtual environment, the Python tests, the layout and the core's own sign-off) about 1 minute.
 
 ## Setting up and running
 
