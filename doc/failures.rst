@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and its fix. The
-runs named are `signoff sim` of one bench, or the one whole `signoff run` of the first cut,
-all on the schematic.
+Each entry is a failure met while building the design, with its cause and its fix. The runs
+named are `signoff sim` of one bench or a whole `signoff run`. The first cut's runs were all on
+the schematic. Once the core was drawn, every `signoff sim` and `signoff run` simulated its
+extraction, with the other blocks as schematics.
 
 Hold cascode V_CE at the track edge
 -----------------------------------
@@ -509,7 +510,8 @@ died, B' rose toward VCC and the replica cascode's emitter stayed 75 mV low, and
 put 1.511 V across that cascode at ff_cold (the main cascode's 1.444 V plus the offset). The kept
 mend puts the tap on the mirror's side instead: VCB's 60 µA mirror now draws through a 1.25 kΩ
 rppd from VCB, and VCBR is its drain. The offset (68 to 81 mV over the corners) comes and goes
-with the mirror, which leaves before the tails fall. `signoff sim` of park at ff_cold then gave
+with the mirror, which leaves before the tails fall. `signoff sim` of park at ff_cold (extracted
+core, as in every `signoff sim` here) then gave
 1.459 V, start at ss_hot 1.432 V, enable at ff_cold 1.352 V, and sfdr at ff 80.0 dBc fast and
 79.3 dBc low power. The replica's input pair loses the same 75 mV of its V_CE, which moves neither
 the replica's gain nor its pole, and the two replica cascodes draw a constant sum of base current,

@@ -188,10 +188,11 @@ By block: input stage 68.1 %, output buffer 16.5 %, core 10.4 %, clock switch 3.
   again.
 - The follower headroom at ss in fast mode is 0.360 V against the project row's 0.35 V (run O), and
   the crossed corner ss_passives_fast misses it at 0.341 V (doc/corners.rst).
-- The largest V_CE is 1.492 V in the park bench at ss (the input cascode, EN raised again 50 ns
-  after it fell, while the tails still ramp down), against 1.474 V in run M, and 1.458 V in the
-  start bench at ff. Both are above the 1.45 V aimed at. The park figure rose with the replica
-  cascodes' tap, which deepens VCB's dip as EN rises by about 20 mV (hand-run park deck at ss).
+- The largest V_CE is 1.492 V in the park bench at ss (run O, extracted core; the input cascode,
+  EN raised again 50 ns after it fell, while the tails still ramp down), against 1.474 V in run M,
+  and 1.458 V in the start bench at ff (run O). Both are above the 1.45 V aimed at. The park figure rose with the replica
+  cascodes' tap, which deepens VCB's dip as EN rises by about 20 mV (hand-run park deck at ss,
+  extracted core).
 - The im3 sweep (doc/im3_sweep.csv) was not run again on this circuit, so its figures are the
   earlier input stage's.
 
