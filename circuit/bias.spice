@@ -1,6 +1,6 @@
 * cowhold bias network
 
-.subckt bias VCC GND IREF MODE EN VGN VGF VCB VCBR VCT VBC VTS
+.subckt bias VCC GND IREF MODE EN VGN VGF VCB VCBR VCT VBC VTS ENB
 
 * REFERENCE
 XMREF IREF IREF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ two units for 100 uA, 50 uA a unit

@@ -1,6 +1,6 @@
 * cowhold input stage and its replica
 
-.subckt input_stage VCC GND INP INN BP BN BRP BRN VCB VCBR VTS
+.subckt input_stage VCC GND INP INN BP BN BRP BRN VCB VCBR VTS ENB
 
 * Self-heating is off in every npn13G2 cell. The kit's thermal model gave NaN in the operating
 * point at -40 C and at zero current (a start in hold, EN low). A cell's thermal time constant
@@ -26,8 +26,13 @@ XQ2N BP VCB C1N GND npn13G2 selft=0
 * A trickle through each cascode holds C1 near VCB - V_BE in power-down. With no current, C1 rose
 * 0.5 V above that level, and as the tails ramped on waking the side with the lower input saw its
 * emitter pulled down through the tails before its own collector had moved (1.6 V at ff_cold).
-XMKP C1P VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ 2 to 3.5 uA
-XMKN C1N VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The trickle runs only while EN is low, through a small switch at C1. Left on, its own noise
+* and its long gate at C1, which let the cascode's noise through, made 6 % of the output noise
+* power at tt.
+XMKP KP VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ 2 to 3.5 uA
+XMKN KN VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSKP C1P ENB KP GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ isolates C1 from the trickle's long gate while EN is high
+XMSKN C1N ENB KN GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LOADS
 * R_L and the tails are both rppd, so the gain is a resistor ratio and the load drop follows the
@@ -46,8 +51,10 @@ XRERN E1RN TR GND rppd w=4u l=9.88u
 XMTR TR VTS GND GND sg13_hv_nmos w=10u l=0.45u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XQ2RP BRN VCBR C1RP GND npn13G2 selft=0
 XQ2RN BRP VCBR C1RN GND npn13G2 selft=0
-XMKRP C1RP VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMKRN C1RN VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKRP KRP VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKRN KRN VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSKRP C1RP ENB KRP GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSKRN C1RN ENB KRN GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRLRP VRC BRP GND rppd w=4u l=8.35u
 XRLRN VRC BRN GND rppd w=4u l=8.35u
 

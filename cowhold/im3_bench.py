@@ -181,6 +181,22 @@ def common_mode_q2(folder, f1, k2):
     return (kernel - k2) / (2j * 2 * math.pi * f1)
 
 
+def pair_charge(runner, r_d, f1, op):
+    """Cubic of the charge one side of the pair moves into its cascode against its base voltage."""
+    levels = {"re": r_d / 2, "f1": f1, "vload": op["v_bn"], "vcasc": op["v_vcb"], "vtail": op["v_tail"],
+              "vmid": op["v_in"]}
+    log = runner.run("pair_charge.sp", "pair_charge", macro=False, params=levels)
+    rows = re.findall(rf"^side\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$", log, re.MULTILINE)
+    if len(rows) < 21:
+        raise BenchError("pair_charge: too few base levels")
+    table = np.array(rows, dtype=float)
+    base, quadrature = table[:, 0] - op["v_in"], table[:, 2]
+    if base.min() > -0.1 or base.max() < 0.1 or not np.all(np.isfinite(quadrature)):
+        raise BenchError("pair_charge: the base levels do not span the input's swing")
+    charge = np.polynomial.polynomial.polyfit(base, quadrature / (2 * math.pi * f1), 5)
+    return charge[2] / 3
+
+
 def emitter_load(tau_f, r_e, phase, omega):
     """Capacitance on a follower's emitter from the phase of its response, equation 2 solved for C."""
     return (math.tan(math.atan(omega * tau_f) - phase) / omega - tau_f) / r_e
@@ -193,7 +209,8 @@ def block_parameters(runner, lp, temp_c):
     # operating point and responses of the macro in track
     log = runner.run("op.sp", "op")
     op = {name: printed(log, name, "op") for name in (
-        "ic_follower", "ic_buffer", "i_0", "alpha", "v_b", "v_rail", "v_h", "v_in", "v_c1", "v_cb")}
+        "ic_follower", "ic_buffer", "i_0", "alpha", "v_b", "v_rail", "v_h", "v_in", "v_c1", "v_cb",
+        "v_bn", "v_vcb", "v_tail")}
     frequency, (vb, vh, vout) = complex_columns(runner.folder / ("ac_low.txt" if lp else "ac_fast.txt"), 3)
     b, h, out = (at_frequency(frequency, values, f1) for values in (vb, vh, vout))
 
@@ -213,7 +230,7 @@ def block_parameters(runner, lp, temp_c):
     c_load = emitter_load(tau_b, 1 / g1, np.angle(out / h), omega)
     buffer = model.Follower(tau_b, 1 / g1, c_load, op["ic_buffer"], g2, g3)
 
-    _, (q1, _, q3) = device(runner, "pair", op["i_0"], 1, op["v_in"], op["v_c1"])
+    _, (pair_r1, _, pair_r3) = device(runner, "pair", op["i_0"], 1, op["v_in"], op["v_c1"])
     # the input stage's own resistor lines, moved onto the deck's nodes
     # each emitter's tail resistor is half of the differential degeneration R_D
     lines = instances(runner.netlist, "input_stage", ("XREP", "XRLP"))
@@ -222,13 +239,15 @@ def block_parameters(runner, lp, temp_c):
     log = runner.run("resistors.sp", "resistors", macro=False, extra=extra)
     r_d, r_l = 2 * printed(log, "r_e", "resistors"), printed(log, "r_l", "resistors")
     c_b = math.tan(-np.angle(b)) / (omega * r_l)
+    charge_q3 = pair_charge(runner, r_d, f1, op)
 
     # common mode on B, static from a sweep and the rest from one tone
     runner.run("cm_static.sp", "cm_static")
     k2 = common_mode_k2(runner.folder)
     runner.run("single_tone.sp", "single_tone", params={"f1": f1})
     q2 = common_mode_q2(runner.folder, f1, k2)
-    stage = model.InputStage(op["i_0"], r_d, r_l, c_b, q1, q3, op["alpha"], q2.real, q2.imag, k2)
+    stage = model.InputStage(op["i_0"], r_d, r_l, c_b, pair_r1, pair_r3, op["alpha"], q2.real, q2.imag, k2,
+                             charge_q3)
 
     return model.Parameters(stage, follower, buffer, temp_c, c_je_hold, beta_buffer, HOLD_S[lp])
 

@@ -83,6 +83,10 @@ class Follower:
 # with each side's V_BE(I_0 + i) = V_BE + r1*i + r2*i**2 + r3*i**3,
 #   v_in = (R_D + 2*r1)*i + 2*r3*i**3,
 # and the loads R_L with the node capacitance C_B turn 2*alpha*i into the differential B voltage.
+# Each side's base-collector junction also moves a charge into the cascode that depends on its
+# own base voltage v. Its cubic term q3*v**3 adds s*q3*(v_in/2)**3 to each side's current. At 85 C the junction
+# is forward biased near the input's crest, and this term is most of the input stage's third
+# order at 1 GHz. The linear part stays in C_B, which is fitted to the phase at B.
 # Both B nodes also carry a common-mode second order, k2 + q2*(s_a + s_b) per volt squared of
 # input: a static part from each side's own r2, and a part that grows with frequency. A
 # follower's own second order mixes it back into the difference.
@@ -99,6 +103,7 @@ class InputStage:
     q2_re: float = 0.0       # common-mode second order at B, s/V
     q2_im: float = 0.0
     k2: float = 0.0          # its static part, 1/V
+    q3: float = 0.0          # cubic of the charge a side's pair moves into its cascode, F/V**3
 
     def __post_init__(self):
         for field in fields(self):
@@ -127,8 +132,9 @@ class InputStage:
         return 0.0 * s1 * s2
 
     def h3(self, s1, s2, s3):
-        # series reversion of v = a1*i + a3*i**3
-        return -self.a3 / self.a1**4 * self.load(s1 + s2 + s3)
+        # series reversion of v = a1*i + a3*i**3, and the junction charge of both sides
+        s = s1 + s2 + s3
+        return (-self.a3 / self.a1**4 + s * self.q3 / 8) * self.load(s)
 
     def common_mode(self, s1, s2):
         return self.k2 + complex(self.q2_re, self.q2_im) * (s1 + s2)

@@ -174,3 +174,11 @@ The follower headroom at ss_passives_fast rose from 0.267 to 0.341 V in fast mod
 to 0.373 V in low power, and still misses the project row's 0.35 V in fast mode. It stays in
 signoff/pending. function, track_ac, feedthrough, enable, start and park were not run at the
 crossings on this circuit.
+
+The settle bench was run again at the four crossings on the circuit with the replica cascodes'
+tap under VCB and the input cascodes' trickle switched off while EN is high (`signoff sim` of
+tools/runs.toml, settle alone, extracted core, 2026-12-21). The smallest follower V_CE was
+0.357 and 0.388 V at ss_cold_high, 0.425 and 0.449 V at ff_hot_low, 0.339 and 0.371 V at
+ss_passives_fast and 0.392 and 0.415 V at ff_passives_slow (fast mode, then low power). Settling
+was at most 0.128 mV and the largest V_CE 1.354 V. ss_passives_fast still misses the 0.35 V in
+fast mode, by 11 mV.

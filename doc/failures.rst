@@ -523,3 +523,20 @@ alike, from the benches' starting guess and from a fuller one. A 1 TΩ shunt on 
 samples. In a whole `signoff run` of the working tree, a start with EN low at ss_hot in low power,
 which has no starting guess, then failed its operating point the same way, and the shunt found it. The shunt draws a few pA a node and is
 in the include that every macro bench shares.
+
+Keep-alive noise in B
+---------------------
+
+Run O's noise breakdown at tt in fast mode put 6 % of the output noise power on the input
+cascode's power-down trickle. Part was the trickle's own channel noise, which rises with
+frequency through its 80 µm gate, and part was the input cascode's noise, which that gate's
+capacitance at C1 let through to B. The trickle now runs through a small switch at C1 that opens
+while EN is high, and the output noise fell from 590.5 to 573.5 µV (hand-run .noise of the
+track-mode macro). A gate on the trickle's own long device was tried first. It loaded ENB with
+about 0.6 pF, the wake came about 2 ns later, and the start bench at ff put 1.484 V on the I_H
+switch.
+
+A feeder that supplied the hold cascode's emitter from VCC in track, so that its keep-alive left
+B, was tried three times and not kept. It lifted the I_H switch's V_CE at ff by as much as it took
+off the cascode's current, to 1.47 to 1.48 V in the start bench and 1.447 V in the function bench.
+The attempts are recorded in the note Keep-alive current in B.

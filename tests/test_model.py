@@ -248,6 +248,18 @@ def test_input_stage_common_mode_adds_its_static_part():
     assert swapped.common_mode(0.0, 0.0) == pytest.approx(-0.03)
 
 
+def test_input_stage_junction_charge_adds_in_quadrature():
+    plain = model.InputStage(1e-3, 1420.0, 550.0, 5e-15, 54.0, 1e5, 0.998)
+    charged = model.InputStage(1e-3, 1420.0, 550.0, 5e-15, 54.0, 1e5, 0.998, q3=-3e-15)
+    w1, w2 = 2j * math.pi * 0.94e9, 2j * math.pi * 0.98e9
+    s = 2 * w1 - w2
+    assert charged.h1(w1) == plain.h1(w1)
+    static = -plain.a3 / plain.a1**4
+    assert charged.h3(w1, w1, -w2) == pytest.approx((static + s * -3e-15 / 8) * plain.load(s), rel=1e-12)
+    assert charged.h3(0.0, 0.0, 0.0) == pytest.approx(plain.h3(0.0, 0.0, 0.0), rel=1e-12)
+    assert model.im3_db(charged, 0.94e9, 0.98e9, 0.15) > model.im3_db(plain, 0.94e9, 0.98e9, 0.15)
+
+
 def test_committed_table_serves_every_corner_and_mode():
     table = model.read_table()
     for corner in ("tt", "ss", "ss_hot", "ff", "ff_cold"):

@@ -18,7 +18,10 @@ let v_e1 = v(xdut.xin.e1p)
 let v_c1 = v(xdut.xin.c1p)
 let v_in = v(inp)
 let v_cb = v(xdut.xbuf.cbp)
-print ic_follower ic_buffer i_0 alpha v_b v_rail v_h v_out v_e1 v_c1 v_in v_cb
+let v_bn = v(xdut.bn)
+let v_vcb = v(xdut.vcb)
+let v_tail = v(xdut.xin.tp)
+print ic_follower ic_buffer i_0 alpha v_b v_rail v_h v_out v_e1 v_c1 v_in v_cb v_bn v_vcb v_tail
 
 * responses of B, H and the output at the tones and the products
 ac lin 9 0.18g 0.34g

@@ -60,8 +60,9 @@ point the tail switches' gates start to discharge through a few µA, so the inpu
 ramps down over some tens of ns, and VCB's mirror stops once the gates are below half of VCC.
 Then the gate lines are grounded and weak always-on dividers hold every cascode base, VCB at
 0.83·VCC, the level its stiff path rests at with the mirror off, so that no V_CE rises to VCC.
-A trickle of a few µA through each input cascode holds its emitter near VCB less a V_BE. When EN
-rises the stiff paths join at once, VCB does not move because its rest level equals the
+A trickle of a few µA through each input cascode holds its emitter near VCB less a V_BE. A small
+switch at the emitter opens it while EN is high, so that neither its noise nor its long gate
+reaches the signal. When EN rises the stiff paths join at once, VCB does not move because its rest level equals the
 divider's, and the tails ramp on over a few ns once the mirrors are up, so every cascode emitter
 follows its base. On the way down the sinks under the cascode bases let go first and their
 pull-ups a fraction of a nanosecond later, so the bases barely move as the paths open. The macro
@@ -182,12 +183,12 @@ By block: input stage 68.1 %, output buffer 16.5 %, core 10.4 %, clock switch 3.
   for the owner's decision on out_of_reach. The 1.5 dB budget is not had at ss, ss_hot and ff in
   fast mode, nor at ss_hot in low power.
 - The hold cascode's keep-alive still flows in B: 7 µA mirrored plus a 2 to 3.5 µA trickle, against
-  50 µA before. A feeder for the hold cascode's emitter that turns off in hold would be an npn13G2
-  based about 150 mV under VCB, and its collector must sit on the follower rail to keep its V_CE
-  under 1.5 V at ff, so it is a device of the drawn core and waits for the core to be drawn
-  again.
+  50 µA before, 3.8 % of the output noise power at tt in fast mode. Its current is set by its own
+  V_BE alone, and every decade taken off it lifts the I_H switch's V_CE by 60 to 70 mV, where the
+  start bench at ff leaves 42 mV. Three attempts at a feeder from VCC are recorded in
+  doc/attempts/keepalive_in_b.rst, and the item stays in signoff/pending.
 - The follower headroom at ss in fast mode is 0.360 V against the project row's 0.35 V (run O), and
-  the crossed corner ss_passives_fast misses it at 0.341 V (doc/corners.rst).
+  the crossed corner ss_passives_fast misses it at 0.339 V on this circuit (doc/corners.rst).
 - The largest V_CE is 1.492 V in the park bench at ss (run O, extracted core; the input cascode,
   EN raised again 50 ns after it fell, while the tails still ramp down), against 1.474 V in run M,
   and 1.458 V in the start bench at ff (run O). Both are above the 1.45 V aimed at. The park figure rose with the replica
