@@ -9,5 +9,6 @@
 .nodeset v(xdut.vct)={0.667*vdd} v(xdut.vcb)={vdd-0.87} v(xdut.vcbr)={vdd-0.95} v(xdut.vbc)={vdd-0.8} v(xdut.vgn)=0.82 v(iref)=0.82
 .nodeset v(xdut.xin.e1p)=0.77 v(xdut.xin.e1n)=0.77 v(xdut.xin.e1rp)=0.77 v(xdut.xin.e1rn)=0.77
 .nodeset v(xdut.xin.c1p)={vdd-1.69} v(xdut.xin.c1n)={vdd-1.69} v(xdut.xin.c1rp)={vdd-1.69} v(xdut.xin.c1rn)={vdd-1.69}
+.nodeset v(xdut.xin.kp)=0 v(xdut.xin.kn)=0 v(xdut.xin.krp)=0 v(xdut.xin.krn)=0
 .nodeset v(xdut.xclk.esp)=0.77 v(xdut.xclk.esn)=0.77 v(xdut.xclk.ehp)=0.77 v(xdut.xclk.ehn)=0.77
 .nodeset v(xdut.xbias.tailsoff)=0 v(xdut.xbias.stiff)={vdd} v(xdut.xbias.stiffb)=0 v(xdut.xbias.stiffon)={vdd} v(xdut.xbias.stiffoff)=0

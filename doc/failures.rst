@@ -540,3 +540,8 @@ A feeder that supplied the hold cascode's emitter from VCC in track, so that its
 B, was tried three times and not kept. It lifted the I_H switch's V_CE at ff by as much as it took
 off the cascode's current, to 1.47 to 1.48 V in the start bench and 1.447 V in the function bench.
 The attempts are recorded in the note Keep-alive current in B.
+
+The first clean-clone CI of the switched trickle stopped in the core's own configuration: the
+operating point of its feedthrough bench at tt failed in both modes ('Transient op failed,
+timestep too small'), on Magic's netlist of the core. The node between each trickle and its
+switch is now in the benches' starting guess at 0 V, and that operating point then solved.

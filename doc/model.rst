@@ -19,6 +19,12 @@ The path is a cascade of Volterra systems, one side at a time.
   side's V_BE expanded around I_0 as ``r1*i + r2*i**2 + r3*i**3``, the input is
   ``v = (R_D + 2*r1)*i + 2*r3*i**3``, which is reverted for the current. The loads turn
   ``2*alpha*i`` into the differential B voltage, with an effective pole ``R_L*C_B``.
+* Each side's base-collector junction moves a charge into its cascode that depends on the side's
+  own base voltage. Its cubic ``q3*v**3`` adds ``s*q3*(v_in/2)**3`` to each side's current. The
+  pair's collector sits one cascode V_BE under VCB, so at 85 C the junction is forward biased by
+  a few tenths of a volt near the input's crest, where its depletion charge bends most. The term
+  is in quadrature with the static cubic and grows with frequency. Its linear part stays in
+  ``C_B``, which is fitted to the phase at B.
 * Both B nodes also carry a common-mode second order, ``k2 + q2*(s1 + s2)`` per volt squared of
   input. The follower's own second order mixes it back into the difference (see below).
 * The follower is the switched emitter follower of "An 8bit 3GHz Si/SiGe HBT Sample-and-Hold"
@@ -70,6 +76,12 @@ Parameters
    * - C_B
      - phase of the macro's AC response at B
      - 36.4 fF (effective)
+   * - q3
+     - one side of the pair with its cascode and R_D/2, its load, cascode base and tail node
+       held at the macro's operating point, one AC point at the lower tone at 31 base levels over
+       the input's ±0.15 V; the quadrature current over ω is the incremental charge, fitted to
+       fifth order, and q3 is a third of its square term
+     - Q3TT
    * - k2
      - common mode on B against a static differential input from -0.15 to 0.15 V, fitted to
        fourth order
