@@ -354,36 +354,36 @@ core; the README lists it with the other runs.
      - high
      - The input stage now has resistive tails on a switched common node, R_L and R_E both rppd,
        a pair gain of 0.78 and a track bandwidth near 5.7 GHz at tt. The hold cascode's
-       keep-alive in B is 7 µA mirrored plus a 2 to 3.5 µA always-on trickle instead of 50 µA. In run O the SNR estimate is 48.1 to 50.0 dB in fast mode (worst ff) and 50.9 to 51.9 dB in low power, against 40.4 to 45.9 dB before.
+       keep-alive in B is 7 µA mirrored plus a 2 to 3.5 µA always-on trickle instead of 50 µA. The input cascodes' power-down trickle is switched off while EN is high, which took 6 % off the output noise power at tt. In run Q the SNR estimate is 48.4 to 50.2 dB in fast mode (worst ff) and 51.0 to 52.1 dB in low power, against 40.4 to 45.9 dB before. The hold cascode's keep-alive is still in B (3.8 % of the noise power at tt); three attempts at a feeder are recorded in doc/attempts/keepalive_in_b.rst and the item is in signoff/pending.
      - row snr (im3 bench, every corner and both modes); the per-device breakdown printed by the
        im3 bench and its sum against the integrated total
    * - G2
      - The DC gain spread 4.2 dB over corners, since R_L was rppd and R_D rsil.
      - medium
-     - R_L and the tails are both rppd, so the gain is their ratio. In run O the fitted gain is 0.752 (ss_hot, fast) to 0.783 (ff_cold, low power), 0.35 dB, against 4.2 dB before.
+     - R_L and the tails are both rppd, so the gain is their ratio. In runs O and Q the fitted gain is 0.752 (ss_hot, fast) to 0.783 (ff_cold, low power), 0.35 dB, against 4.2 dB before.
      - row gain (function bench, within 1 dB of 0.76 at every corner and both modes)
    * - G3
      - Track bandwidth 8.2 GHz at tt for a 3 GHz row, so every source above was sampled.
      - medium
-     - A 9.2 fF cap_cmim on each B and B' sets the bandwidth. In run O the bandwidth is 5.65 GHz at tt and 4.31 GHz at ss_hot, with no peaking and at most 0.13 dB of droop at 1 GHz.
+     - A 9.2 fF cap_cmim on each B and B' sets the bandwidth. In run Q the bandwidth is 5.71 GHz at tt and 4.35 GHz at ss_hot, with no peaking and at most 0.12 dB of droop at 1 GHz.
      - rows track_bw, track_bw_margin (4 GHz), peaking and flatness
    * - G4
      - Thin margins: the model at 2.96 dB against 3 dB at ff, the hold cascode at 1.486 V on
        waking, low-power power at 35.5 mW.
      - high
-     - The model now takes the common mode's static part from a DC sweep. In run O it agrees within 1.99 dB at every corner and mode but ss_hot in fast mode, where it misses by 0.015 dB (3.015 dB against the locked 3 dB); the 1.5 dB budget is not had at ss, ss_hot and ff in fast mode or at ss_hot in low power. doc/attempts/im3_model_ss_hot.rst records three attempts and the row is in signoff/pending. In run O the largest V_CE is 1.352 V in the enable bench (ff_cold), 1.458 V through a start (ff) and 1.492 V in park (ss, the input cascode). Low-power power is 33.8 mW at tt in run O (fast 58.5 mW).
+     - The model now takes the common mode's static part from a DC sweep and the input pair's base-collector charge from a block run. In run Q it agrees within 1.21 dB at every corner and mode, inside the locked 3 dB and the 1.5 dB budget (doc/attempts/model_agreement_budget.rst). In run Q the largest V_CE is 1.352 V in the enable bench (ff), 1.458 V through a start (ff) and 1.492 V in park (ss, the input cascode), above the 1.45 V aimed at. Low-power power is 33.8 mW at tt in run Q (fast 58.5 mW).
      - im3_model, the V_CE rows, power_lp; the README's margin list
    * - G5
      - CI took 63 minutes on 8 cores.
      - medium
-     - The start and enable windows were shortened to what the wake needs (80 ns and 100 ns after the edge), the fast-mode sfdr step limit went from 1 to 1.25 ps (sfdr_floor 94.1 dBc, against 98.2), and the model's planted fault now fails the gain row in the function bench instead of the im3 bench. Run M still took 53 minutes (389 CPU-minutes), so the 45 minutes are not had and the item is in signoff/pending.
-     - the clean-clone CI (run O of the README)
+     - The start and enable windows were shortened to what the wake needs (80 ns and 100 ns after the edge), the fast-mode sfdr step limit went from 1 to 1.25 ps (sfdr_floor 94.1 dBc, against 98.2), and the model's planted fault now fails the gain row in the function bench instead of the im3 bench. Run M still took 53 minutes (389 CPU-minutes). Later the sfdr step went to 1.5 and 3 ps (sfdr_floor 88.0 and 87.4 dBc), function to 4 ps in low power and park to 10 ps, and run O took 42 minutes. Run Q, with the input trickle's switch, took 53 minutes again, so the 45 minutes are not had and the item is back in signoff/pending (CPU-minutes per bench in the README).
+     - the clean-clone CI (runs O and Q of the README)
    * - G6
      - The power-down current was averaged 25 to 40 ns into power-down, before the weak dividers
        settled.
      - low
      - The row power_down now reads the start bench's operating point with EN low, which is the
-       settled state. In run O the settled power-down current is 45 to 74 µA (ff_cold).
+       settled state. In run Q the settled power-down current is 45 to 74 µA (ff_cold).
      - power_down (start bench, EN low at time zero, every corner and both modes)
    * - G7
      - ngspice's noise2 totals are wrong for the kit's OSDI devices.
@@ -397,7 +397,7 @@ core; the README lists it with the other runs.
      - The datasheet came from a run whose verdict was FAIL and printed four or five digits.
      - low
      - tools/datasheet.py rounds each figure by its unit and states the run's verdict at its top.
-       doc/datasheet.md is generated from run O.
+       doc/datasheet.md is generated from run Q.
      - tests/test_datasheet.py; doc/datasheet.md
    * - G9
      - A new user needed a pip line before `make typical`.
@@ -413,8 +413,8 @@ core; the README lists it with the other runs.
    * - P1
      - Split transistor tails cannot get their noise under 2.7 times R_D's within the headroom.
      - high
-     - Resistive tails, whose noise is R_D's own. In run O at tt in fast mode the tail resistors
-       carry 22.6 % of the output noise power and the loads 32.4 %.
+     - Resistive tails, whose noise is R_D's own. In run Q at tt in fast mode the tail resistors
+       carry 24.2 % of the output noise power and the loads 34.2 %.
      - snr; the breakdown in the datasheet
    * - P2
      - A pair gain toward 1 saturates the input and hold cascodes at ss_hot in hold.
@@ -425,7 +425,7 @@ core; the README lists it with the other runs.
    * - P3
      - Followers, buffer and the I_S switch put 0.31 mV at the output, which caps the SNR.
      - medium
-     - Budgeted. In run O at tt in fast mode the buffer's own devices make 16.5 % of the output noise power (0.24 of 0.59 mV), and the part held with the sample is 0.54 mV.
+     - Budgeted. In run Q at tt in fast mode the buffer's own devices make 17.5 % of the output noise power (0.24 of 0.57 mV), and the part held with the sample is 0.52 mV.
      - the breakdown
    * - P4
      - The low-power mode has no power to give, and switching the tails with MODE needs switches
@@ -466,7 +466,7 @@ sense). The reviewer did not run mismatch, sampled SFDR, settling, droop or the 
        trickles carried 7.8 to 13 µA each.
      - high
      - The trickles are four times longer and the weak dividers under VCB and VCT draw half their
-       current. In run O the settled power-down current is 45 to 74 µA (ff_cold).
+       current. In run Q the settled power-down current is 45 to 74 µA (ff_cold).
      - power_down at every corner and both modes
    * - N2
      - Not a failure, but margins the review measured: 1.495 V on the input cascodes 0.8 ns after
@@ -478,8 +478,8 @@ sense). The reviewer did not run mismatch, sampled SFDR, settling, droop or the 
        once the tails are up (doc/failures.rst). The replica cascodes now sit about 75 mV under
        VCB, on a tap that comes and goes with VCB's mirror, so the replica cascode keeps the main
        cascode's headroom where B' runs under B's hold level (doc/failures.rst). The B' offset is
-       judged by the feedthrough row in mismatch, -60.2 dB at worst in run O with every run
-       finished. The SNR at ff is 48.1 dB in run O.
+       judged by the feedthrough row in mismatch, -62.4 dB at worst in run Q with every run
+       finished. The SNR at ff is 48.4 dB in run Q.
      - vce_enable, vce_start, vce_park; feedthrough and replica_drive (8 samples); snr
    * - N3
      - EN falling at ff could not be completed by the reviewer: 'timestep too small' at Q2RP.

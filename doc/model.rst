@@ -52,10 +52,10 @@ Parameters
 
    * - Parameter
      - Block run
-     - tt, fast (run O of the README, extracted core)
+     - tt, fast (run Q of the README, extracted core)
    * - I_c, I_0, alpha, buffer current
      - operating point of the macro in track, clock parked
-     - 2.007 mA, 1.086 mA, 1.0002, 3.14 mA
+     - 2.007 mA, 1.086 mA, 0.9985, 3.14 mA
    * - g1, g2, g3 of follower, buffer and pair device
      - one npn13G2 cell at its current and terminal voltages, V_BE swept over ±20 % of the
        emitter current and fitted to fifth order, then reverted
@@ -75,20 +75,20 @@ Parameters
      - 1316 Ω, 559 Ω
    * - C_B
      - phase of the macro's AC response at B
-     - 36.4 fF (effective)
+     - 33.5 fF (effective)
    * - q3
      - one side of the pair with its cascode and R_D/2, its load, cascode base and tail node
        held at the macro's operating point, one AC point at the lower tone at 31 base levels over
        the input's ±0.15 V; the quadrature current over ω is the incremental charge, fitted to
        fifth order, and q3 is a third of its square term
-     - Q3TT
+     - -4.14e-16 F/V³ (-3.22e-15 F/V³ at ss_hot)
    * - k2
      - common mode on B against a static differential input from -0.15 to 0.15 V, fitted to
        fourth order
      - -4.12e-3 /V
    * - q2
      - one tone of 0.15 V, common mode on B fitted at twice the tone, less k2
-     - (-4.06 - 0.31j)e-14 s/V
+     - (-0.08 - 0.96j)e-14 s/V
    * - C_je in hold, buffer beta
      - the follower cell with B one hold step (0.6 V) down; the buffer cell's operating point
      - for the hold-mode estimates
@@ -132,7 +132,7 @@ still as a charge q2, from the single tone less k2.
 Agreement
 ---------
 
-Run O of the README (the clean-clone CI of commit 18f6e8d, extracted core) gives these, with two
+Run Q of the README (the clean-clone CI of commit 50b874a, extracted core) gives these, with two
 tones of 0.15 V each:
 
 .. list-table::
@@ -142,36 +142,33 @@ tones of 0.15 V each:
      - Fast: transistors, model, error
      - Low power: transistors, model, error
    * - tt
-     - -72.5, -74.0 dBc, 1.43 dB
-     - -77.3, -78.1 dBc, 0.81 dB
+     - -72.8, -73.7 dBc, 0.90 dB
+     - -77.4, -78.0 dBc, 0.60 dB
    * - ss
-     - -71.5, -73.3 dBc, 1.84 dB
-     - -77.2, -78.4 dBc, 1.16 dB
+     - -71.8, -72.9 dBc, 1.16 dB
+     - -77.3, -78.2 dBc, 0.86 dB
    * - ss_hot
-     - -67.2, -70.2 dBc, 3.015 dB
-     - -74.4, -76.1 dBc, 1.69 dB
+     - -67.5, -68.7 dBc, 1.21 dB
+     - -74.6, -75.3 dBc, 0.74 dB
    * - ff
-     - -73.1, -75.1 dBc, 1.99 dB
-     - -77.2, -78.2 dBc, 1.03 dB
+     - -74.1, -74.9 dBc, 0.85 dB
+     - -77.6, -78.1 dBc, 0.53 dB
    * - ff_cold
-     - -77.2, -78.2 dBc, 0.98 dB
-     - -79.5, -80.3 dBc, 0.80 dB
+     - -77.6, -78.1 dBc, 0.51 dB
+     - -79.6, -80.3 dBc, 0.67 dB
 
-The model is optimistic everywhere, by the most at ss_hot in fast mode, where it misses the
-locked 3 dB by 0.015 dB. There it is 5.0 dB under the transistors at B (-81.3 against -76.3 dBc)
-while its static pair agrees with a base sweep of one side of the pair, so the missing third
-order in the input stage grows with frequency and temperature. At tt the model matches a two-tone
-run of the macro with the schematic core at H within 0.05 dB, and the extracted core is 1.35 dB
-worse there, so part of the rest comes from the drawn core's parasitics. Neither cause was found;
-doc/attempts/im3_model_ss_hot.rst records three attempts. The row is in signoff/pending, and the
-1.5 dB budget is not had at ss, ss_hot and ff in fast mode, nor at ss_hot in low power.
+The model agrees within 1.21 dB at every corner and mode, inside the locked 3 dB and the
+project's 1.5 dB budget. It is still optimistic everywhere. In run O, before the pair's junction
+charge was modelled, it missed by 3.015 dB at ss_hot in fast mode, where the pair's
+base-collector junction is forward biased near the input's crest (see the junction charge under
+Signal path). doc/attempts/model_agreement_budget.rst records how that cause was found and what
+is left. On the circuit of run O, the extracted core was 1.35 dB worse at H than the schematic
+core at tt, and the macro had about 1.2 dB more third order at B than the input stage alone at
+ss_hot. Neither was found.
 
-At ff in fast mode the transistors gave 0.4 dB less IM3 in run O than in run M (-73.1 against
--72.7 dBc), with the model unchanged, once the replica cascodes had their headroom back
-(doc/failures.rst); in run M that cascode sat near saturation at the input's crest.
-
-The earlier input stage's 2.96 dB at ff came with split tails whose base line carried the common
-mode; that stage is gone, and its cause was not found either.
+Run Q also has the input cascodes' trickle switched off while EN is high, which took its long
+gate off C1. The transistors' IM3 fell by 0.1 to 0.4 dB with it, and by 1.0 dB at ff in fast
+mode, which brought the model's error there from 1.80 to 0.85 dB.
 
 IM3 against frequency and current
 ---------------------------------

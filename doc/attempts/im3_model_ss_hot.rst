@@ -53,3 +53,9 @@ ss_hot in fast mode on 2026-12-21, on a copy of the working tree with one change
 None was adopted. The row stays in signoff/pending with its best figure, 3.08 dB, and the owner is
 asked to decide on out_of_reach. The model meets the 3 dB row at the nine other corners and
 modes of run L, and the 1.5 dB budget at tt (1.44 dB) but not at ss, ss_hot and ff in fast mode.
+
+The cause was found later: the input pair's base-collector junction, forward biased near the
+input's crest at 85 C, whose charge moves a cubic current into the cascode that grows with
+frequency. The model now takes that charge from a block run (Model agreement within the 1.5 dB
+budget). In run Q of the README, the clean-clone CI of commit 50b874a, the row is met at 1.21 dB
+at ss_hot in fast mode, and it has left signoff/pending.

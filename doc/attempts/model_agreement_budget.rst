@@ -25,9 +25,12 @@ thousand times smaller.
 Figures
 -------
 
-The runs below are the im3 bench at each corner with the model change, extracted core, clock
-parked in track, two tones of 0.15 V. The transistor figures are run O's to the listed digits,
-since the two-tone deck and the circuit did not change.
+The figures below are the im3 bench of run Q of the README, the clean-clone CI of commit 50b874a
+(extracted core, clock parked in track, two tones of 0.15 V). That commit also switched the input
+cascodes' trickle off while EN is high, which moved the transistors' IM3 by 0.1 to 0.4 dB, and by
+1.0 dB at ff in fast mode. The errors in brackets are run O's, before both changes. The block runs
+of attempt 12 on run O's circuit gave 1.15, 1.41, 1.43, 1.80 and 0.82 dB in fast mode at the five
+corners in this order.
 
 .. list-table::
    :header-rows: 1
@@ -36,26 +39,26 @@ since the two-tone deck and the circuit did not change.
      - Fast: transistors, model, error (run O error)
      - Low power: transistors, model, error (run O error)
    * - tt
-     - -72.53, -73.68 dBc, 1.15 dB (1.43 dB)
-     - -77.27, -77.97 dBc, 0.70 dB (0.81 dB)
+     - -72.82, -73.72 dBc, 0.90 dB (1.43 dB)
+     - -77.39, -77.99 dBc, 0.60 dB (0.81 dB)
    * - ss
-     - -71.49, -72.91 dBc, 1.41 dB (1.84 dB)
-     - -77.21, -78.18 dBc, 0.97 dB (1.16 dB)
+     - -71.78, -72.94 dBc, 1.16 dB (1.84 dB)
+     - -77.35, -78.21 dBc, 0.86 dB (1.16 dB)
    * - ss_hot
-     - -67.22, -68.65 dBc, 1.43 dB (3.015 dB)
-     - -74.41, -75.27 dBc, 0.86 dB (1.69 dB)
+     - -67.48, -68.68 dBc, 1.21 dB (3.015 dB)
+     - -74.56, -75.29 dBc, 0.74 dB (1.69 dB)
    * - ff
-     - -73.10, -74.90 dBc, 1.80 dB (1.99 dB)
-     - -77.15, -78.12 dBc, 0.97 dB (1.03 dB)
+     - -74.09, -74.93 dBc, 0.85 dB (1.99 dB)
+     - -77.59, -78.12 dBc, 0.53 dB (1.03 dB)
    * - ff_cold
-     - -77.22, -78.04 dBc, 0.82 dB (0.98 dB)
-     - -79.52, -80.27 dBc, 0.75 dB (0.80 dB)
+     - -77.58, -78.08 dBc, 0.51 dB (0.98 dB)
+     - -79.63, -80.30 dBc, 0.67 dB (0.80 dB)
 
-Every corner and mode is now within 1.5 dB except ff in fast mode, at 1.80 dB. The model stays
-optimistic everywhere. At ss_hot in fast mode the model at B moves from -81.3 to -79.1 dBc
-against the transistors' -76.3 dBc. At ff in fast mode the pair's junction is 0.15 V reverse
-biased at rest, q3 hardly moves the model at B (-81.49 dBc), and the transistors are 1.56 dB
-worse there (-79.93 dBc). That part of the miss at B was not found.
+Every corner and mode is now within the 1.5 dB budget, at 1.21 dB at worst. The model stays
+optimistic everywhere. On run O's circuit, with q3 alone, ff in fast mode was still at 1.80 dB:
+there the pair's junction is 0.15 V reverse biased at rest, q3 hardly moves the model at B
+(-81.49 dBc), and the transistors were 1.56 dB worse there (-79.93 dBc). That part of the miss at
+B was not found, and run Q's 0.85 dB there comes from the transistors, not from the model.
 
 Attempts
 --------

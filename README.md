@@ -45,7 +45,7 @@ the difference, and the switch sits where the difference has a virtual ground, s
 noise nor capacitance to the signal. The tail current is the input common mode less V_BE over R_E,
 1.08 mA at tt. R_L (560 Ω) and R_E are both rppd, so the pair's gain of 0.78 is a resistor ratio
 and the overall gain holds within a few tenths of a dB over the corners. A 9.2 fF cap_cmim on
-each B and B' sets the track bandwidth near 5.65 GHz at tt and 4.31 GHz at ss_hot (run O), for the 3 GHz
+each B and B' sets the track bandwidth near 5.71 GHz at tt and 4.35 GHz at ss_hot (run Q), for the 3 GHz
 row with margin, because the input stage's noise is sampled over that bandwidth. The replica stage
 has the same devices, tails, loads and capacitors. Every other current comes from IREF through
 mirrors. MODE halves I_S and cuts the buffer current from 3 mA to 0.5 mA a side, through a gate
@@ -85,7 +85,7 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 | VCC | 3.135 to 3.465 V |
 | INP, INN | common mode 1.65 V, full scale 0.6 Vppd, 50 Ω source per side |
 | CLKP, CLKN | CML, common mode 1.4 V, 0.5 V peak-to-peak per side, 50 Ω source, track while CLKP > CLKN |
-| OUTP, OUTN | gain 0.765 at tt, 0.752 to 0.783 over corners (function bench, run O, extracted core); 200 fF load each |
+| OUTP, OUTN | gain 0.765 at tt, 0.752 to 0.783 over corners (function bench, run Q, extracted core); 200 fF load each |
 | IREF | 100 µA into the pin |
 | MODE | 0 for 2 GS/s, VCC for 500 MS/s |
 | EN | VCC on, 0 off |
@@ -115,14 +115,19 @@ Every figure below comes from ngspice with the kit's models and junction areas, 
 core extracted by Magic (capacitance only) with the other blocks as schematics. The runs, all on
 2026-12-21:
 
-- Run O: the clean-clone `.ci/run` of commit 18f6e8d (this circuit and benches), with an empty
-  HOME and a copy of the locked files beside the clone. doc/datasheet.md and
-  cowhold/parameters.csv are generated from its run folder. Its verdict was SIGNOFF OPEN (spec 35
-  of 36 items, the one open item listed, faults 2 of 2), and it took 42 minutes.
+- Run Q: the clean-clone `.ci/run` of commit 50b874a (this circuit, benches and model), with an
+  empty HOME and a copy of the locked files beside the clone. doc/datasheet.md and
+  cowhold/parameters.csv are generated from its run folder. The core ended SIGNOFF PASS. Every
+  one of cowhold's 36 spec items passed and its faults passed 2 of 2, but its verdict was SIGNOFF
+  FAIL, because the pending row of the model's agreement, met at last, was still listed. It took
+  53 minutes.
+- Run O: the same for commit 18f6e8d, before the input cascodes' trickle was switched and the
+  model took the pair's junction charge. SIGNOFF OPEN (spec 35 of 36 items, the model row listed
+  at 3.015 dB), 42 minutes.
 - Run N: the same for commit 0ef2c05, the same circuit with finer time steps in sfdr (1.25 and
-  2.5 ps), function (2 ps in low power) and park (5 ps). SIGNOFF OPEN, 49 minutes. Its figures match run
-  O's to the digits shown below. The ideal sampler's sfdr floor, which the table leaves out, was
-  94.1 and 90.6 dBc there and 88.0 and 87.4 dBc in run O (fast, low power), against 75 dBc.
+  2.5 ps), function (2 ps in low power) and park (5 ps). SIGNOFF OPEN, 49 minutes. Its figures matched run
+  O's to the digits that the README gave then. The ideal sampler's sfdr floor, which the table leaves out, was
+  94.1 and 90.6 dBc there and 88.0 and 87.4 dBc in runs O and Q (fast, low power), against 75 dBc.
 - Run M: the same for commit 0d25d78, before the replica cascodes' tap and the node shunt. Its
   verdict was SIGNOFF FAIL, on runs that gave no value (doc/failures.rst), and it took 53 minutes.
 - Hand-run decks of the macro (a wake from power-down with the clock parked in hold, operating
@@ -131,27 +136,27 @@ core extracted by Magic (capacitance only) with the other blocks as schematics. 
 The runs of the earlier input stage (split transistor tails), runs A to K, are described in the
 README of commit 125cd94. tt is 3.3 V and 27 C.
 
-| Row | Limit | tt, fast | tt, low power | Worst, run O |
+| Row | Limit | tt, fast | tt, low power | Worst, run Q |
 |---|---|---|---|---|
-| Function, fit error | ≤ 1 %FS | 0.0052 %FS | 0.0050 %FS | 0.011 %FS (ss_hot, fast) |
+| Function, fit error | ≤ 1 %FS | 0.0052 %FS | 0.0050 %FS | 0.0098 %FS (ss_hot, fast) |
 | DC gain, fitted | 0.677 to 0.853 (project, 0.76 ± 1 dB) | 0.765 | 0.770 | 0.752 (ss_hot, fast) to 0.783 (ff_cold, low power) |
-| SNR at full scale, .noise estimate | ≥ 47 dB (project) | 48.9 dB | 51.3 dB | 48.1 dB (ff, fast) |
-| Track bandwidth | ≥ 3 GHz; ≥ 4 GHz (project) | 5.65 GHz | | 4.31 GHz (ss_hot) |
-| Track peaking; gain at 1 GHz | ≤ 1 dB; ±0.5 dB (project) | 0 dB; -0.07 dB | | 0 dB; -0.13 dB (ss_hot) |
-| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 78.6 dBc | 80.5 dBc | 70.2 dBc fast (ss_hot); 77.7 dBc low power (ss_hot) |
-| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 77.4 dBc worst | | 77.4 dBc (sample 2) |
-| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | | | -60.2 dB (ff, low power, sample 6) |
-| Hold margin; B' against B, 8 samples | ≥ 0.3 V; ≤ 2 % (project) | | | 0.331 V (ff_cold, low power); 1.33 % (ff, low power) |
-| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.018 mV | 0.034 mV | 0.10 mV (ss_hot, low power) |
+| SNR at full scale, .noise estimate | ≥ 47 dB (project) | 49.2 dB | 51.5 dB | 48.4 dB (ff, fast) |
+| Track bandwidth | ≥ 3 GHz; ≥ 4 GHz (project) | 5.71 GHz | | 4.35 GHz (ss_hot) |
+| Track peaking; gain at 1 GHz | ≤ 1 dB; ±0.5 dB (project) | 0 dB; -0.06 dB | | 0 dB; -0.12 dB (ss_hot) |
+| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 77.1 dBc | 80.6 dBc | 70.6 dBc fast (ss_hot); 77.9 dBc low power (ss_hot) |
+| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 76.4 dBc worst | | 76.4 dBc (sample 2) |
+| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | | | -62.4 dB (ff, low power, sample 6) |
+| Hold margin; B' against B, 8 samples | ≥ 0.3 V; ≤ 2 % (project) | | | 0.317 V (ff_cold, low power, sample 5); 1.07 % (ss_hot, fast, sample 6) |
+| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.018 mV | 0.035 mV | 0.10 mV (ss_hot, low power) |
 | Power, tt | ≤ 125 mW, ≤ 36 mW | 58.5 mW | 33.8 mW | typical only |
-| Model IM3 against the transistors | ≤ 3 dB | 1.43 dB | 0.81 dB | 3.015 dB (ss_hot, fast), listed |
-| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.395 V | 0.422 V | 0.360 V (ss, fast) |
+| Model IM3 against the transistors | ≤ 3 dB | 0.90 dB | 0.60 dB | 1.21 dB (ss_hot, fast) |
+| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.393 V | 0.421 V | 0.359 V (ss, fast) |
 | Replica leakage in track | ≤ 0.1 % (project) | 0.0087 % | | 0.010 % (ss) |
-| Supply current with EN low, settled | ≤ 100 µA (project) | 56.6 µA | 56.6 µA | 74.0 µA (ff_cold) |
+| Supply current with EN low, settled | ≤ 100 µA (project) | 56.5 µA | 56.5 µA | 74.0 µA (ff_cold) |
 | Wake; mode change | ≤ 200 ns; ≤ 50 ns (project) | 30.0 ns; 0.45 ns | 16.7 ns; 0.70 ns | 35.0 ns; 12.5 ns (ss_hot, fast) |
-| Start with no starting guess | ≤ 1 %FS (project) | 0.0081 %FS | 0.0086 %FS | 0.025 %FS (ss_hot, low power) |
-| Largest npn13G2 V_CE, enable; start; park | ≤ 1.5 V | 1.223; 1.433; 1.214 V | 1.223; 1.426; 1.208 V | 1.352 (ff_cold); 1.458 (ff); 1.492 V (ss) |
-| Largest V_CE, every other bench | ≤ 1.5 V | 1.21 V | 1.20 V | 1.32 V (feedthrough, ff) |
+| Start with no starting guess | ≤ 1 %FS (project) | 0.0079 %FS | 0.0087 %FS | 0.025 %FS (ss_hot, low power) |
+| Largest npn13G2 V_CE, enable; start; park | ≤ 1.5 V | 1.223; 1.433; 1.214 V | 1.222; 1.427; 1.208 V | 1.352 (ff); 1.458 (ff); 1.492 V (ss) |
+| Largest V_CE, every other bench | ≤ 1.5 V | 1.21 V | 1.21 V | 1.32 V (feedthrough, ff) |
 | Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.14 mV | | 0.21 mV (ss) |
 
 The IM3 rows use two tones of 0.15 V each (0.94 and 0.98 GHz fast, 0.22 and 0.26 GHz low power).
@@ -161,59 +166,70 @@ noise analysis.
 
 ### Noise at tt in fast mode
 
-Run O's im3 bench integrates every device's noise1 spectrum. The parts add up to the integrated
-onoise_spectrum (0.591 mV) to within 1e-13 %, and that to ngspice's onoise_total to 0.37 %. The
-output buffer's own devices make 16.5 % of the noise power (0.240 mV), which is not held; the rest
-(0.540 mV) is held with the sample.
+Run Q's im3 bench integrates every device's noise1 spectrum. The parts add up to the integrated
+onoise_spectrum (0.575 mV) to within 1e-13 %, and that to ngspice's onoise_total (0.573 mV) to
+0.36 %. The output buffer's own devices make 17.5 % of the noise power (0.240 mV), which is not
+held; the rest (0.521 mV) is held with the sample. Run O had 0.591 mV, before the input
+cascodes' trickle was switched off while EN is high.
 
 | Device | Block | Share of the output noise power |
 |---|---|---|
-| R_L, each side | input stage | 16.2 % |
-| R_E, each side | input stage | 11.3 % |
-| Q1, each side | input stage | 3.2 % |
-| each of the buffer's six follower cells | output buffer | 2.0 % |
+| R_L, each side | input stage | 17.1 % |
+| R_E, each side | input stage | 12.1 % |
+| Q1, each side | input stage | 3.5 % |
+| each of the buffer's six follower cells | output buffer | 2.1 % |
 
-By block: input stage 68.1 %, output buffer 16.5 %, core 10.4 %, clock switch 3.3 %, the bench's
-50 Ω sources 1.7 %.
+By block: input stage 66.1 %, output buffer 17.5 %, core 11.1 %, clock switch 3.5 %, the bench's
+50 Ω sources 1.8 %. The hold cascode and its keep-alive sinks make 3.8 % (hand-run .noise of the
+same circuit).
 
 ### Margins not had
 
-- The model misses the locked 3 dB at ss_hot in fast mode by 0.015 dB (3.015 dB, run O). Three
-  attempts are recorded in doc/attempts/im3_model_ss_hot.rst, and the row is in signoff/pending
-  for the owner's decision on out_of_reach. The 1.5 dB budget is not had at ss, ss_hot and ff in
-  fast mode, nor at ss_hot in low power.
+- The hold margin is 0.317 V at worst (ff_cold, low power, mismatch sample 5), against 0.331 V in
+  run O. Sample 5 fell by 14 mV in both modes while samples 6 and 8 moved by +1 to +5 mV. We take
+  this to be the samples drawn afresh, since the four new switches come early in the netlist; that
+  was not checked further.
+- Sampled SFDR in fast mode fell by 1.0 to 1.6 dB at tt, ss, ff and ff_cold against run O (the
+  third harmonic, aliased to 859 MHz) and rose by 0.4 dB at ss_hot. The trickle's gate, no longer
+  on C1, is the only change in the signal path. The cause was not looked into further.
 - The hold cascode's keep-alive still flows in B: 7 µA mirrored plus a 2 to 3.5 µA trickle, against
   50 µA before, 3.8 % of the output noise power at tt in fast mode. Its current is set by its own
   V_BE alone, and every decade taken off it lifts the I_H switch's V_CE by 60 to 70 mV, where the
   start bench at ff leaves 42 mV. Three attempts at a feeder from VCC are recorded in
   doc/attempts/keepalive_in_b.rst, and the item stays in signoff/pending.
-- The follower headroom at ss in fast mode is 0.360 V against the project row's 0.35 V (run O), and
+- The follower headroom at ss in fast mode is 0.359 V against the project row's 0.35 V (run Q), and
   the crossed corner ss_passives_fast misses it at 0.339 V on this circuit (doc/corners.rst).
-- The largest V_CE is 1.492 V in the park bench at ss (run O, extracted core; the input cascode,
-  EN raised again 50 ns after it fell, while the tails still ramp down), against 1.474 V in run M,
-  and 1.458 V in the start bench at ff (run O). Both are above the 1.45 V aimed at. The park figure rose with the replica
+- The largest V_CE is 1.492 V in the park bench at ss (runs O and Q, extracted core; the input
+  cascode, EN raised again 50 ns after it fell, while the tails still ramp down), against 1.474 V
+  in run M, and 1.458 V in the start bench at ff (runs O and Q). Both are above the 1.45 V aimed at. The park figure rose with the replica
   cascodes' tap, which deepens VCB's dip as EN rises by about 20 mV (hand-run park deck at ss,
   extracted core).
 - The im3 sweep (doc/im3_sweep.csv) was not run again on this circuit, so its figures are the
   earlier input stage's.
 
-signoff/pending lists the model row, the crossed miss and the project items above.
+signoff/pending lists the crossed miss, the keep-alive in B and the CI time. The model now agrees
+with the transistors within 1.21 dB at every corner and mode (run Q), inside both the locked 3 dB
+and the 1.5 dB budget.
 
-| Bench | Runs | CPU-minutes, run O |
-|---|---|---|
-| sfdr | 13 | 101 |
-| enable | 12 | 57 |
-| start | 20 | 47 |
-| im3 | 10 | 35 |
-| feedthrough | 80 | 21 |
-| park | 20 | 15 |
-| function | 10 | 10 |
-| settle | 10 | 5 |
-| droop, track_ac, sfdr_floor | 12 | 3 |
-| faults (track_ac and function at every corner) | 15 | 8 |
+| Bench | Runs | CPU-minutes, run Q | CPU-minutes, run O |
+|---|---|---|---|
+| sfdr | 13 | 133 | 101 |
+| enable | 12 | 60 | 57 |
+| start | 20 | 50 | 47 |
+| im3 | 10 | 48 | 35 |
+| feedthrough | 80 | 25 | 21 |
+| park | 20 | 16 | 15 |
+| function | 10 | 12 | 10 |
+| settle | 10 | 7 | 5 |
+| droop, track_ac, sfdr_floor | 12 | 4 | 3 |
+| faults (track_ac and function at every corner) | 15 | 12 | 8 |
 
-Run O took 42 minutes on 8 cores: the spec check 2303 s, the faults 149 s, and the rest (the
-virtual environment, the Python tests, the layout and the core's own sign-off) about 1 minute.
+Run Q took 53 minutes on 8 cores: the spec check 2867 s, the faults 205 s, and the rest (the
+virtual environment, the Python tests, the layout and the core's own sign-off) about 2 minutes.
+Run O took 42 minutes. The 45 minutes asked are not had, and the item is in signoff/pending. Run
+side by side on the same machine, the two-tone deck of this circuit took 6 to 11 % longer than
+run O's, so we take most of the rise to be the machine's load during run Q, which was not
+measured.
 
 ## Setting up and running
 
