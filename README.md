@@ -115,6 +115,9 @@ Every figure below comes from ngspice with the kit's models and junction areas, 
 core extracted by Magic (capacitance only) with the other blocks as schematics. The runs, all on
 2026-12-21:
 
+- Run R: the clean-clone `.ci/run` of commit 074fb50, the same circuit, benches and model as run
+  Q with its results written in. Both configurations ended SIGNOFF PASS (cowhold spec 36 of 36,
+  faults 2 of 2), every value in its values.csv equals run Q's, and it took 47 minutes.
 - Run Q: the clean-clone `.ci/run` of commit 50b874a (this circuit, benches and model), with an
   empty HOME and a copy of the locked files beside the clone. doc/datasheet.md and
   cowhold/parameters.csv are generated from its run folder. The core ended SIGNOFF PASS. Every
@@ -226,7 +229,8 @@ and the 1.5 dB budget.
 
 Run Q took 53 minutes on 8 cores: the spec check 2867 s, the faults 205 s, and the rest (the
 virtual environment, the Python tests, the layout and the core's own sign-off) about 2 minutes.
-Run O took 42 minutes. The 45 minutes asked are not had, and the item is in signoff/pending. Run
+Run R, on the same circuit and benches, took 47 minutes (2567 s and 172 s, 331 CPU-minutes in the
+spec check), and run O 42 minutes. The 45 minutes asked are not had, and the item is in signoff/pending. Run
 side by side on the same machine, the two-tone deck of this circuit took 6 to 11 % longer than
 run O's, so we take most of the rise to be the machine's load during run Q, which was not
 measured.
