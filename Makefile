@@ -4,13 +4,15 @@ PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CONFIG := signoff/cowhold.toml
 BENCHES := function track_ac sfdr sfdr_floor feedthrough settle droop enable start park im3
-NAMED := build/extracted/core_named.spice
+DRAWN := core input_stage out_buffer
+NAMED := $(DRAWN:%=build/extracted/%_named.spice)
+GDS := $(DRAWN:%=build/layout/%.gds)
 
 # signoff runs the benches' post-processing and the im3 bench as python3 from the PATH, so the
 # virtual environment goes first on the PATH of every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical corners layout crossed input-hd3 model-parameters im3-sweep datasheet test pytest vce $(BENCHES)
+.PHONY: typical corners layout pictures crossed input-hd3 model-parameters im3-sweep datasheet test pytest vce $(BENCHES)
 
 typical: benches/vce_max.inc $(NAMED) | $(READY)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/typical
@@ -36,21 +38,31 @@ $(READY): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# DRAWN CORE
-# signoff names only an npn13G2 that is alone on its nets, so the paired ones get their
-# schematic names back before the benches probe them.
+# DRAWN BLOCKS
+# signoff names only a device that is alone on its nets, and Magic drops the npn13G2's selft, so
+# every extracted device gets its schematic name and settings back before the benches probe them.
 layout: | $(READY)
-	$(PYTHON) layout/core.py
-	signoff extract signoff/core.toml core
-	$(PYTHON) tools/name_twins.py
+	for cell in $(DRAWN); do \
+	  $(PYTHON) layout/$$cell.py && signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+	$(PYTHON) tools/name_twins.py $(DRAWN)
 
-$(NAMED): layout/core.py circuit/core.spice tools/name_twins.py | $(READY)
+$(NAMED) &: $(DRAWN:%=layout/%.py) $(DRAWN:%=circuit/%.spice) tools/name_twins.py | $(READY)
 	$(MAKE) layout
+
+build/layout/%.gds: layout/%.py | $(READY)
+	$(PYTHON) layout/$*.py
+
+# The pictures in doc/ come from KLayout's own Python, which the venv does not have.
+pictures: $(GDS)
+	$${PYTHON_EXE:-python3} tools/layout_png.py $(DRAWN)
 
 test: pytest benches/vce_max.inc layout | $(READY)
 	mkdir -p build
-	signoff run signoff/core.toml -j $(JOBS) | tee build/signoff-core.log
-	tail -n 1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml -j $(JOBS) | tee build/signoff-$$cell.log; \
+	  tail -n 1 build/signoff-$$cell.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff-run.log
 	@echo; echo "OPEN ITEMS (signoff/pending)"; grep -v '^#' signoff/pending | grep . || echo none
 	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -17,7 +17,7 @@ XQ1N C1N INN E1N GND npn13G2 selft=0
 * the current in power-down adds neither noise nor capacitance to the difference.
 XREP E1P TP GND rppd w=4u l=9.88u            $ 660 ohm, the input common mode less V_BE sets 1.08 mA
 XREN E1N TP GND rppd w=4u l=9.88u
-XMTP TP VTS GND GND sg13_hv_nmos w=10u l=0.45u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u    $ 20 ohm, 5 % of the tail
+XMTP TP VTS GND GND sg13_hv_nmos w=70u l=0.45u ng=2 as=23.8p ad=13.3p ps=141.36u pd=70.76u    $ 20 ohm, 5 % of the tail
 
 * CASCODES
 * INP pulls its own collector down, so it drives BN and the path stays non-inverting.
@@ -48,7 +48,7 @@ XQ1RP C1RP INP E1RP GND npn13G2 selft=0
 XQ1RN C1RN INN E1RN GND npn13G2 selft=0
 XRERP E1RP TR GND rppd w=4u l=9.88u
 XRERN E1RN TR GND rppd w=4u l=9.88u
-XMTR TR VTS GND GND sg13_hv_nmos w=10u l=0.45u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMTR TR VTS GND GND sg13_hv_nmos w=70u l=0.45u ng=2 as=23.8p ad=13.3p ps=141.36u pd=70.76u
 XQ2RP BRN VCBR C1RP GND npn13G2 selft=0
 XQ2RN BRP VCBR C1RN GND npn13G2 selft=0
 XMKRP KRP VCC GND GND sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -62,17 +62,8 @@ XRLRN VRC BRN GND rppd w=4u l=8.35u
 XRC VCC VRC GND rppd w=4u l=4.33u            $ 299 ohm, 2*I_0*R_C = (I_H + keep-alive)*R_L
 
 * BANDWIDTH
-* B's pole is set for a track bandwidth of about 5.7 GHz at tt and 4.4 GHz at ss_hot, not for the
-* most the devices give, since the input stage's noise is sampled over it.
-XCBP BP GND cap_cmim w=2.4u l=2.4u           $ 9.2 fF
-XCBN BN GND cap_cmim w=2.4u l=2.4u
-XCBRP BRP GND cap_cmim w=2.4u l=2.4u
-XCBRN BRN GND cap_cmim w=2.4u l=2.4u
-
-* WIRE LOADS
-XCWBP BP GND cparasitic c=5f
-XCWBN BN GND cparasitic c=5f
-XCWBRP BRP GND cparasitic c=5f
-XCWBRN BRN GND cparasitic c=5f
+* B's pole is R_L with B's own wiring and the wire to the core, about 9 fF, for a track bandwidth
+* near 6 GHz at tt and 4.6 GHz at ss_hot. The kit's smallest MIM that meets the TopMetal1 width,
+* 2.4 um (9.2 fF), took ss_hot to 4.05 GHz once the stage was drawn, so B has none.
 
 .ends input_stage

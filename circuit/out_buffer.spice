@@ -36,8 +36,4 @@ XMBFP OUTP VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=50 as=3.4p ad=1.9p ps=21
 XMBN OUTN VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMBFN OUTN VGF GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=50 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* WIRE LOADS
-XCWOP OUTP GND cparasitic c=10f
-XCWON OUTN GND cparasitic c=10f
-
 .ends out_buffer

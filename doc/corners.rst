@@ -182,3 +182,10 @@ tools/runs.toml, settle alone, extracted core, 2026-12-21). The smallest followe
 ss_passives_fast and 0.392 and 0.415 V at ff_passives_slow (fast mode, then low power). Settling
 was at most 0.128 mV and the largest V_CE 1.354 V. ss_passives_fast still misses the 0.35 V in
 fast mode, by 11 mV.
+
+With the input stage and the output buffer drawn (their extractions in every bench, B's MIM
+removed), the settle bench was run once more at the four crossings (`signoff sim` of
+tools/runs.toml, settle alone, 2026-12-22). The smallest follower V_CE was 0.357 and 0.389 V at
+ss_cold_high, 0.426 and 0.450 V at ff_hot_low, 0.340 and 0.372 V at ss_passives_fast and 0.392
+and 0.415 V at ff_passives_slow. Settling was at most 0.133 mV and the largest V_CE 1.355 V.
+ss_passives_fast misses the 0.35 V in fast mode by 10 mV.

@@ -545,3 +545,39 @@ The first clean-clone CI of the switched trickle stopped in the core's own confi
 operating point of its feedthrough bench at tt failed in both modes ('Transient op failed,
 timestep too small'), on Magic's netlist of the core. The node between each trickle and its
 switch is now in the benches' starting guess at 0 V, and that operating point then solved.
+
+Drawn input stage and output buffer
+-----------------------------------
+
+The first drawing of the input stage failed DRC TGO.e at the ends of the tail switches. The
+shared ThickGateOx box over both switches stopped 0.27 µm past the fingers, where the PCell's own
+box reaches 0.52 µm, and extending it fixed the rule. Its first extraction had 4.65 fF on BP
+against 4.79 fF on BN, because the common resistor's VRC track ran beside BN only. Both ends of
+the common resistor now sit on its far side and the VRC track reaches out equally, so the four
+B and B' lines carry 4.79 to 4.88 fF.
+
+Drawn with its 2.4 µm MIM on each B line, the input stage took the track bandwidth at ss_hot to
+4.05 GHz, against the 4 GHz row, because its own wiring (about 4.9 fF) and the wire to the core
+added to the MIM. A 1.8 µm MIM failed DRC TM1.a, since its TopMetal1 plate is under the 1.64 µm
+minimum width, so 2.4 µm is the smallest MIM there is. B now has no MIM, and the bandwidth rose
+to 6.0 GHz at tt and 4.56 GHz at ss_hot (`signoff sim` of track_ac with the drawn stage and core
+and an estimated 100 fF on each output).
+
+The first drawing of the output buffer drew each sink as one device of 67 µm fingers, to keep
+the number of MOS in the extraction small. The kit's HV NMOS gives a wide finger about 25 % less
+current per µm than the bias block's 5 µm unit, so at ss and 85 C the sinks ran 7.6 % high and
+at ff and -40 C 10.6 % low against the units. The sinks are now arrays of the unit, and
+tools/name_twins.py merges alike parallel fingers of the extraction into one line with m, the
+same circuit in fewer instances. The sink currents of an operating point at tt on that netlist
+agree with the schematic's to 0.01 µA. The first layout also had 138 fF of wiring from OUTP to
+GND, from source and drain straps side by side on two metals. The unit arrays, with each column's drains on one Metal3 bus,
+have 71 fF on each output, 46 fF of it to GND.
+
+Magic's netlist drops instance parameters, so a drawn npn13G2 lost its `selft=0` and ran with
+self-heating. The output buffer's extraction put OUTP at 0.920 V against 0.912 V at tt. The
+renaming tool now gives every drawn block's npn13G2 their setting back, and signoff/cowhold.toml
+points each drawn block at that netlist.
+
+Moving the blocks' estimated wire loads into circuit/cowhold.spice broke tools/make_vce.py, which
+read every instance of the top cell as a block (KeyError on `c=5f`). It now skips the kit's
+devices.

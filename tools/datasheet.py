@@ -868,11 +868,12 @@ def write_datasheet(run, corners, rows, args):
         curve(lines, title, plot(plots / name), out_dir, plots / name)
 
     lines += ["## Layout", ""]
-    if args.layout.is_file():
-        lines += [f"![core layout]({os.path.relpath(args.layout, out_dir)})", "",
-                  "The drawn sampling core (followers, replicas, cascodes and hold capacitors), from `make layout`."]
-    else:
-        lines += [f"{label_of(args.layout)} is not there, so the layout picture is left out."]
+    for block, caption in DRAWN.items():
+        picture = args.layout / f"{block}_layout.png"
+        if picture.is_file():
+            lines += [f"![{block} layout]({os.path.relpath(picture, out_dir)})", "", f"{caption}, from `make pictures`.", ""]
+        else:
+            lines += [f"{label_of(picture)} is not there, so its picture is left out.", ""]
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("\n".join(lines) + "\n")
@@ -892,6 +893,11 @@ def label_of(path):
         return str(path)
 
 
+DRAWN = {"input_stage": "The input stage (main and replica pairs, their resistive tails and loads)",
+         "core": "The sampling core (followers, replicas, cascodes and hold capacitors)",
+         "out_buffer": "The output buffer (followers, cascodes, diodes and sinks)"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from a sign-off run.")
     parser.add_argument("--run", default="build/signoff/cowhold", help="run folder (default %(default)s)")
@@ -899,7 +905,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/cowhold.toml")
     parser.add_argument("--sweep", default="doc/im3_sweep.csv")
     parser.add_argument("--readme", default="README.md")
-    parser.add_argument("--layout", default="doc/core_layout.png")
+    parser.add_argument("--layout", default="doc", help="folder of the drawn blocks' pictures")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--name", help="what the run was, in words (default: its folder)")

@@ -26,7 +26,10 @@ def pairs(blocks):
     for words in top_lines:
         if not words[0].lower().startswith("x"):
             continue
-        instance, nodes, cell = words[0].lower(), words[1:-1], words[-1].lower()
+        plain = [word for word in words if "=" not in word]
+        instance, nodes, cell = words[0].lower(), plain[1:-1], plain[-1].lower()
+        if cell not in blocks:
+            continue
         ports, lines = blocks[cell]
         mapping = dict(zip(ports, nodes))
 

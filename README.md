@@ -90,24 +90,49 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 | MODE | 0 for 2 GS/s, VCC for 500 MS/s |
 | EN | VCC on, 0 off |
 
-## Drawn core
+## Drawn blocks
 
-layout/core.py draws circuit/core.spice with gdstk, from the kit's fixed npn13G2 cell and
-drawn 9.5 µm cap_cmim units, and `make layout` extracts it. The core is 125.0 × 70.8 µm. The
-hold capacitors are a 2 × 4 common-centroid array, each side's units on both diagonals. Above
-them each H track runs between grounded shields, and above that two rows of npn13G2 cells hold
-the P side on the left and the N side mirrored on the right, each replica beside its follower.
-HP and HN cross once at the axis, on Metal3 and Metal5 around the middle shield. The B, B', R and
-switch nets of the two sides have equal wiring capacitance, and HP and HN differ by 0.17 fF
-(39.20 against 39.03 fF).
+The core, the input stage and the output buffer are drawn, each by a short gdstk script in
+layout/ from the kit's fixed npn13G2 cell and the kit's PCells, and `make layout` extracts them
+(Magic, capacitance only). The bias and the clock switch are still schematics. `make pictures`
+draws the pictures below with KLayout.
 
-![core layout](doc/core_layout.png)
+| Block | Size | Devices drawn | Wiring on the signal nets, each side |
+|---|---|---|---|
+| core | 125.0 × 70.8 µm | 28 npn13G2, 8 MIM units of 9.5 µm | B 4.12 fF, B' 3.77 fF, H 39.2 and 39.0 fF |
+| input_stage | 57.6 × 83.6 µm | 8 npn13G2, 9 rppd and 4 dummies, 10 HV NMOS | B and B' 3.55 fF, INP 6.32 fF, INN 6.18 fF |
+| out_buffer | 46.0 × 96.4 µm | 18 npn13G2, 120 HV NMOS units and 12 dummies | H 3.52 fF, OUT 71.4 fF |
 
-signoff/core.toml holds the core alone to DRC, LVS and a feedthrough row with the extracted
-core in the macro. In signoff/cowhold.toml every bench simulates the extracted core. signoff
-keeps a device's name only when it is alone on its nets, so tools/name_twins.py gives each
-paired npn13G2 its schematic name and its self-heating setting back, and the configuration
-points the core's extracted key at that netlist.
+**Core.** The hold capacitors are a 2 × 4 common-centroid array, each side's units on both
+diagonals. Above them each H track runs between grounded shields, and above that two rows of
+npn13G2 cells hold the P side on the left and the N side mirrored on the right, each replica
+beside its follower. HP and HN cross once at the axis, on Metal3 and Metal5 around the middle
+shield.
+
+**Input stage.** Each half holds one side's main pair device outboard and the other input's
+replica inboard, so the main and replica pairs are interdigitated about the axis and B, B'
+reach the top edge in the core's order. The tail resistors R_E and the loads R_L are 4 µm rppd
+in rows of one orientation with a dummy at each end. INP and INN cross once at the axis, on
+Metal3 and Metal5. The 80 µm trickle devices run up both sides and set the height. B has no
+MIM: R_L with B's own wiring sets the pole (doc/failures.rst, Drawn input stage and output
+buffer).
+
+**Output buffer.** The followers, cascodes and diodes stand in three rows, three cells a side,
+the N side mirroring the P side. The sinks are arrays of the bias block's unit (w=10u l=0.5u
+ng=2), 60 a side in three columns with a dummy at each end, the VGN units spread through the
+VGF ones.
+
+![input stage layout](doc/input_stage_layout.png) ![core layout](doc/core_layout.png) ![output buffer layout](doc/out_buffer_layout.png)
+
+Each drawn block has a configuration of kind analog (signoff/core.toml, signoff/input_stage.toml,
+signoff/out_buffer.toml) with DRC, LVS and one row on that block extracted in the schematic
+macro: the feedthrough for the core, the track bandwidth for the input stage and the settling
+for the buffer. In signoff/cowhold.toml every bench simulates the three extractions. signoff
+keeps a device's name only when it is alone on its nets, and Magic's netlist drops instance
+parameters, so tools/name_twins.py gives every extracted device its schematic name and the
+npn13G2 their self-heating setting back, and merges alike parallel MOS fingers into one line
+with m. The wires between the blocks (B, B', H and the outputs) are estimated in
+circuit/cowhold.spice from the drawn blocks' pin positions until the top cell is drawn.
 
 ## Results
 
@@ -246,15 +271,17 @@ On a fresh clone these two commands set up everything and run the design:
 
 ```
 make typical      # every bench at the typical corner, both modes, into build/typical
-make test         # the Python tests, the layout, then signoff run on both configurations
+make test         # the Python tests, the layout, then signoff run on every configuration
 ```
 
 The Makefile makes its own virtual environment in build/venv with pip from pyproject.toml, and
 installs into it again when pyproject.toml changes. Every Python step runs in it, and the
 benches' own python3 calls find it first on the PATH. `make typical` runs its eleven benches in
 one `signoff sim` call on all the machine's cores (JOBS, `nproc` by default), so it takes about
-as long as its longest bench. Each bench also has a target of its own (`make sfdr`), and
-`make layout` draws the core, extracts it and names its paired npn13G2.
+as long as its longest bench. Each bench also has a target of its own (`make sfdr`).
+`make layout` draws the core, the input stage and the output buffer, extracts them and names
+their devices, and `make pictures` draws their pictures in doc/ with KLayout's Python
+($PYTHON_EXE, which the layout scripts also use for the kit's PCells).
 
 `make corners` runs the whole sign-off with the corners and mismatch. Two make targets run
 outside CI and record their figures in doc/corners.rst: `make crossed` runs the short benches
@@ -274,10 +301,10 @@ gdstk (layout) and matplotlib (plots) are the only packages beyond numpy and sci
 | Folder | Contents |
 |---|---|
 | circuit/ | one block a file, hand-written SPICE subcircuits |
-| layout/ | the gdstk script that draws the core |
+| layout/ | the gdstk scripts that draw the core, the input stage and the output buffer |
 | benches/ | plain ngspice decks, one a figure family; benches/vce_*.inc are written by tools/make_vce.py |
 | cowhold/ | Python: coherent FFT and SFDR (spectrum), sampling and sine fit (sampling), bench post-processing (post), the model (model), the im3 command bench (im3_bench), and the model's generated parameter table (parameters.csv) |
-| signoff/ | the locked limits, the configurations of the whole macro (cowhold.toml) and of the drawn core (core.toml), and the pending list |
-| tools/ | generators of the V_CE includes, of the named core extraction, of the IM3 sweep and of the datasheet, and the configuration of the runs outside CI |
-| doc/ | the design review table, the design failures met, the model (model.rst), the runs outside CI (corners.rst), recorded attempts, the generated datasheet, IM3 sweep and plots, and a picture of the core layout |
+| signoff/ | the locked limits, the configurations of the whole macro (cowhold.toml) and of each drawn block (core.toml, input_stage.toml, out_buffer.toml), and the pending list |
+| tools/ | generators of the V_CE includes, of the named extractions, of the layout pictures, of the IM3 sweep and of the datasheet, and the configuration of the runs outside CI |
+| doc/ | the design review table, the design failures met, the model (model.rst), the runs outside CI (corners.rst), recorded attempts, the generated datasheet, IM3 sweep and plots, and pictures of the drawn blocks |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
