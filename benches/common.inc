@@ -10,6 +10,9 @@
 * A 1 Tohm shunt on every node gives the floating emitters a DC path. Without it the operating
 * point failed for mismatch sample 2 at tt and for a start with EN low at ss_hot.
 .option rshunt=1e12
+* KLU solves the same matrices about 12 % faster than the default solver (sfdr at tt, the same
+* SFDR to the last digit printed). It breaks .noise, which no deck that includes this file runs.
+.option klu
 
 * SUPPLY AND REFERENCE
 VCC vcc 0 {vdd}

@@ -30,5 +30,20 @@ given.
    run S. V_CE moved by at most 2.3 mV (1.456 against 1.458 V in low power with EN raised early),
    the fit error by 0.0003 %FS and the power-down current not at all.
 
-Attempts 2 and 3 take about 30 CPU-minutes off the spec check, about 9 %. Their effect on the wall
-time is in the README's CI table with the run that measured it.
+4. **KLU as the matrix solver** in every deck that includes benches/common.inc (not the im3
+   bench, whose .noise KLU breaks). Kept. Run side by side on the same deck (sfdr, tt, fast
+   mode, the input stage, core and buffer drawn), the deck took 414 s against 472 s and gave the
+   same SFDR to the last digit printed (76.509 dBc). Every bench of that set at tt gave the same
+   figures to within 0.0007 dB and 7 µV, and the operating points that once failed (mismatch
+   samples at tt in the feedthrough bench, a start with EN low at ss_hot) solved.
+
+Attempts 2 and 3 take about 30 CPU-minutes off the spec check, about 9 %, and attempt 4 about
+12 % of what is left. Drawing the input stage and the output buffer works against them: side by
+side, the sfdr deck at tt in fast mode took 8.3 minutes with the three blocks extracted against
+7.1 minutes with the core alone. The effect on the wall time is in the README's CI table with the
+run that measured it.
+
+Two more step changes were tried on the sfdr deck's floor alone and not kept: 2 ps in fast mode
+and 4 ps in low power put the ideal sampler's floor at 81.8 and 78.4 dBc, and 1.75 and 3.5 ps
+at 83.6 and 80.3 dBc, against 88.0 and 87.4 dBc at 1.5 and 3 ps. Those floors are above the
+75 dBc row, but they would eat into the 70.6 dBc that the fast mode has at ss_hot.
