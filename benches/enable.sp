@@ -18,9 +18,9 @@ VINP inp_s 0 SIN({vcm_in} {vfs/4} {fin})
 VINN inn_s 0 SIN({vcm_in} {-vfs/4} {fin})
 
 .options method=gear reltol=1e-4
-* A 10 ps step gave the 5 ps step's figures within 2 mV of V_CE and 8 ps of the wake and mode
-* times at tt and ff_cold, in three quarters of the time.
-.tran 10p {tstop}
+* At 10 ps the run at ff in fast mode stopped in power-down (timestep too small at a replica
+* cascode) once the input stage was drawn.
+.tran 5p {tstop}
 .csparam pd_from={ton-15n}
 .csparam pd_to={ton}
 

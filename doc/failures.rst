@@ -581,3 +581,12 @@ points each drawn block at that netlist.
 Moving the blocks' estimated wire loads into circuit/cowhold.spice broke tools/make_vce.py, which
 read every instance of the top cell as a block (KeyError on `c=5f`). It now skips the kit's
 devices.
+
+The first clean-clone CI with the two blocks drawn (run T) failed three rows. The enable bench at
+ff in fast mode stopped 6.75 ns into power-down with 'timestep too small' at the replica cascode
+XQ2RP, on the 10 ps step that had been taken for CI time. The same deck ran through at 5 ps, with
+KLU, so the step is back at 5 ps. The feedthrough bench's mismatch rows missed: B' against B
+reached 2.08 % (sample 4 at ff) and the hold margin 0.29988 V (sample 5 at ff_cold, low power).
+The extraction draws the mismatch samples afresh, and the same samples of the same circuit with
+the stage as a schematic gave 0.51 % and a margin 20 mV higher at ff. Both rows are in
+signoff/pending until they are worked on.

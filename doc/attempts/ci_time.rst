@@ -22,10 +22,13 @@ given.
    kept. The sfdr_floor row on the ideal sampler fell from 87.4 to 72.4 dBc at tt in low power,
    under its 75 dBc. The ideal sampler's switch edge is 33.3 ps long in both modes, so the step
    is bound by the clock edge and not by the input period.
-2. **enable, step from 5 ps to 10 ps.** Kept. At ff_cold in fast mode the deck took 298 s against
-   401 s. The figures moved by at most 2 mV of V_CE (1.354 against 1.352 V at ff_cold), 8 ps of
-   mode-change time (0.457 against 0.449 ns at tt) and 3 ps of wake time, at tt in both modes and
-   at ff_cold in fast mode.
+2. **enable, step from 5 ps to 10 ps.** Kept at first, then taken back. At ff_cold in fast mode
+   the deck took 298 s against 401 s. The figures moved by at most 2 mV of V_CE (1.354 against
+   1.352 V at ff_cold), 8 ps of mode-change time (0.457 against 0.449 ns at tt) and 3 ps of wake
+   time, at tt in both modes and at ff_cold in fast mode. With the input stage and the buffer
+   drawn, the run at ff in fast mode of run T stopped 6.75 ns into power-down ('timestep too
+   small' at the replica cascode XQ2RP), with KLU and without it, and with tighter abstol and
+   vntol. At 5 ps it ran through, so the deck is back at 5 ps.
 3. **start, step from 4 ps to 8 ps.** Kept. At ff the four runs took 6.7 minutes against 9.2 in
    run S. V_CE moved by at most 2.3 mV (1.456 against 1.458 V in low power with EN raised early),
    the fit error by 0.0003 %FS and the power-down current not at all.
@@ -37,8 +40,8 @@ given.
    figures to within 0.0007 dB and 7 µV, and the operating points that once failed (mismatch
    samples at tt in the feedthrough bench, a start with EN low at ss_hot) solved.
 
-Attempts 2 and 3 take about 30 CPU-minutes off the spec check, about 9 %, and attempt 4 about
-12 % of what is left. Drawing the input stage and the output buffer works against them: side by
+Attempt 3 takes about 13 CPU-minutes off the spec check, and attempt 4 about 12 % of what is
+left. Drawing the input stage and the output buffer works against them: side by
 side, the sfdr deck at tt in fast mode took 8.3 minutes with the three blocks extracted against
 7.1 minutes with the core alone. The effect on the wall time is in the README's CI table with the
 run that measured it.
