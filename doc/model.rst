@@ -166,6 +166,11 @@ is left. On the circuit of run O, the extracted core was 1.35 dB worse at H than
 core at tt, and the macro had about 1.2 dB more third order at B than the input stage alone at
 ss_hot. Neither was found.
 
+With the input stage and the output buffer drawn and extracted (runs T and U of the README,
+2026-12-22), the transistors and the model give -72.5 and -73.5 dBc at tt in fast mode, and the
+error is at most 1.26 dB (ss_hot, fast: -67.2 against -68.5 dBc). Every other corner and mode is
+within 0.12 dB of run Q's error.
+
 Run Q also has the input cascodes' trickle switched off while EN is high, which took its long
 gate off C1. The transistors' IM3 fell by 0.1 to 0.4 dB with it, and by 1.0 dB at ff in fast
 mode, which brought the model's error there from 1.80 to 0.85 dB.

@@ -44,10 +44,11 @@ noise is then the degeneration's own, where split transistor tails put their noi
 the difference, and the switch sits where the difference has a virtual ground, so it adds neither
 noise nor capacitance to the signal. The tail current is the input common mode less V_BE over R_E,
 1.08 mA at tt. R_L (560 Ω) and R_E are both rppd, so the pair's gain of 0.78 is a resistor ratio
-and the overall gain holds within a few tenths of a dB over the corners. A 9.2 fF cap_cmim on
-each B and B' sets the track bandwidth near 5.71 GHz at tt and 4.35 GHz at ss_hot (run Q), for the 3 GHz
-row with margin, because the input stage's noise is sampled over that bandwidth. The replica stage
-has the same devices, tails, loads and capacitors. Every other current comes from IREF through
+and the overall gain holds within a few tenths of a dB over the corners. R_L with the drawn
+stage's own wiring and the wire to the core, about 9 fF on each B and B', sets the track
+bandwidth near 6.3 GHz at tt and 4.8 GHz at ss_hot (run U), for the 3 GHz row with margin. B has
+no MIM, because the kit's smallest one took ss_hot under 4.1 GHz once the stage was drawn. The
+replica stage has the same devices, tails and loads. Every other current comes from IREF through
 mirrors. MODE halves I_S and cuts the buffer current from 3 mA to 0.5 mA a side, through a gate
 line of its own. The input and hold cascodes' base VCB is a mirrored drop plus a fixed fraction
 of VCC below VCC. The replica cascodes sit on a tap of VCB's divider about 75 mV lower, because B'
@@ -85,7 +86,7 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 | VCC | 3.135 to 3.465 V |
 | INP, INN | common mode 1.65 V, full scale 0.6 Vppd, 50 Ω source per side |
 | CLKP, CLKN | CML, common mode 1.4 V, 0.5 V peak-to-peak per side, 50 Ω source, track while CLKP > CLKN |
-| OUTP, OUTN | gain 0.765 at tt, 0.752 to 0.783 over corners (function bench, run Q, extracted core); 200 fF load each |
+| OUTP, OUTN | gain 0.765 at tt, 0.752 to 0.783 over corners (function bench, run U, drawn blocks extracted); 200 fF load each |
 | IREF | 100 µA into the pin |
 | MODE | 0 for 2 GS/s, VCC for 500 MS/s |
 | EN | VCC on, 0 off |
@@ -137,128 +138,129 @@ circuit/cowhold.spice from the drawn blocks' pin positions until the top cell is
 ## Results
 
 Every figure below comes from ngspice with the kit's models and junction areas, on the drawn
-core extracted by Magic (capacitance only) with the other blocks as schematics. The runs, all on
-2026-12-21:
+core, input stage and output buffer extracted by Magic (capacitance only), with the bias and the
+clock switch as schematics and the wires between the blocks estimated. The runs, on 2026-12-22
+unless said otherwise:
 
-- Run R: the clean-clone `.ci/run` of commit 074fb50, the same circuit, benches and model as run
-  Q with its results written in. Both configurations ended SIGNOFF PASS (cowhold spec 36 of 36,
-  faults 2 of 2), every value in its values.csv equals run Q's, and it took 47 minutes.
-- Run Q: the clean-clone `.ci/run` of commit 50b874a (this circuit, benches and model), with an
-  empty HOME and a copy of the locked files beside the clone. doc/datasheet.md and
-  cowhold/parameters.csv are generated from its run folder. The core ended SIGNOFF PASS. Every
-  one of cowhold's 36 spec items passed and its faults passed 2 of 2, but its verdict was SIGNOFF
-  FAIL, because the pending row of the model's agreement, met at last, was still listed. It took
-  53 minutes.
-- Run O: the same for commit 18f6e8d, before the input cascodes' trickle was switched and the
-  model took the pair's junction charge. SIGNOFF OPEN (spec 35 of 36 items, the model row listed
-  at 3.015 dB), 42 minutes.
-- Run N: the same for commit 0ef2c05, the same circuit with finer time steps in sfdr (1.25 and
-  2.5 ps), function (2 ps in low power) and park (5 ps). SIGNOFF OPEN, 49 minutes. Its figures matched run
-  O's to the digits that the README gave then. The ideal sampler's sfdr floor, which the table leaves out, was
-  94.1 and 90.6 dBc there and 88.0 and 87.4 dBc in runs O and Q (fast, low power), against 75 dBc.
-- Run M: the same for commit 0d25d78, before the replica cascodes' tap and the node shunt. Its
-  verdict was SIGNOFF FAIL, on runs that gave no value (doc/failures.rst), and it took 53 minutes.
-- Hand-run decks of the macro (a wake from power-down with the clock parked in hold, operating
-  points with EN low, two-tone runs with the schematic core) at single corners, named where used.
+- Run U: the clean-clone `.ci/run` of commit 2ad517a, with an empty HOME and a copy of the
+  locked files beside the clone. doc/datasheet.md is generated from its run folder. The three blocks'
+  own configurations ended SIGNOFF PASS. cowhold ended SIGNOFF OPEN: 34 of its 36 spec items
+  passed, the two missed rows are listed in signoff/pending, and its faults passed 2 of 2. It
+  took 48.6 minutes.
+- Run T: the same for commit 99801a1, the same circuit and decks except the enable bench, which
+  ran at a 10 ps step. Its enable run at ff in fast mode stopped in power-down, and the bench is
+  back at 5 ps in run U. The figures of every other bench equal run U's.
+- Run S: the clean-clone `.ci/run` of commit d10e017 on 2026-12-21, with only the core drawn and
+  the input stage (with a 9.2 fF MIM on each B line) and the buffer as schematics. Both
+  configurations ended SIGNOFF PASS in 45.1 minutes. The table's last column gives its worst
+  figures, with the input stage and the buffer as schematics.
+- Hand-run decks of the macro at single corners, named where used.
 
-The runs of the earlier input stage (split transistor tails), runs A to K, are described in the
-README of commit 125cd94. tt is 3.3 V and 27 C.
+The runs before run S are described in the README of commit d10e017, and those of the earlier
+input stage (split transistor tails), runs A to K, in the README of commit 125cd94. tt is 3.3 V
+and 27 C.
 
-| Row | Limit | tt, fast | tt, low power | Worst, run Q |
-|---|---|---|---|---|
-| Function, fit error | ≤ 1 %FS | 0.0052 %FS | 0.0050 %FS | 0.0098 %FS (ss_hot, fast) |
-| DC gain, fitted | 0.677 to 0.853 (project, 0.76 ± 1 dB) | 0.765 | 0.770 | 0.752 (ss_hot, fast) to 0.783 (ff_cold, low power) |
-| SNR at full scale, .noise estimate | ≥ 47 dB (project) | 49.2 dB | 51.5 dB | 48.4 dB (ff, fast) |
-| Track bandwidth | ≥ 3 GHz; ≥ 4 GHz (project) | 5.71 GHz | | 4.35 GHz (ss_hot) |
-| Track peaking; gain at 1 GHz | ≤ 1 dB; ±0.5 dB (project) | 0 dB; -0.06 dB | | 0 dB; -0.12 dB (ss_hot) |
-| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 77.1 dBc | 80.6 dBc | 70.6 dBc fast (ss_hot); 77.9 dBc low power (ss_hot) |
-| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 76.4 dBc worst | | 76.4 dBc (sample 2) |
-| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | | | -62.4 dB (ff, low power, sample 6) |
-| Hold margin; B' against B, 8 samples | ≥ 0.3 V; ≤ 2 % (project) | | | 0.317 V (ff_cold, low power, sample 5); 1.07 % (ss_hot, fast, sample 6) |
-| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.018 mV | 0.035 mV | 0.10 mV (ss_hot, low power) |
-| Power, tt | ≤ 125 mW, ≤ 36 mW | 58.5 mW | 33.8 mW | typical only |
-| Model IM3 against the transistors | ≤ 3 dB | 0.90 dB | 0.60 dB | 1.21 dB (ss_hot, fast) |
-| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.393 V | 0.421 V | 0.359 V (ss, fast) |
-| Replica leakage in track | ≤ 0.1 % (project) | 0.0087 % | | 0.010 % (ss) |
-| Supply current with EN low, settled | ≤ 100 µA (project) | 56.5 µA | 56.5 µA | 74.0 µA (ff_cold) |
-| Wake; mode change | ≤ 200 ns; ≤ 50 ns (project) | 30.0 ns; 0.45 ns | 16.7 ns; 0.70 ns | 35.0 ns; 12.5 ns (ss_hot, fast) |
-| Start with no starting guess | ≤ 1 %FS (project) | 0.0079 %FS | 0.0087 %FS | 0.025 %FS (ss_hot, low power) |
-| Largest npn13G2 V_CE, enable; start; park | ≤ 1.5 V | 1.223; 1.433; 1.214 V | 1.222; 1.427; 1.208 V | 1.352 (ff); 1.458 (ff); 1.492 V (ss) |
-| Largest V_CE, every other bench | ≤ 1.5 V | 1.21 V | 1.21 V | 1.32 V (feedthrough, ff) |
-| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.14 mV | | 0.21 mV (ss) |
+| Row | Limit | tt, fast | tt, low power | Worst, run U | Worst, run S |
+|---|---|---|---|---|---|
+| Function, fit error | ≤ 1 %FS | 0.0051 %FS | 0.0050 %FS | 0.0096 %FS (ss_hot, fast) | 0.0098 %FS |
+| DC gain, fitted | 0.677 to 0.853 (project, 0.76 ± 1 dB) | 0.765 | 0.770 | 0.752 (ss_hot, fast) to 0.783 (ff_cold, low power) | 0.752 to 0.783 |
+| SNR at full scale, .noise estimate | ≥ 47 dB (project) | 48.9 dB | 51.3 dB | 48.1 dB (ff, fast) | 48.4 dB |
+| Track bandwidth | ≥ 3 GHz; ≥ 4 GHz (project) | 6.33 GHz | | 4.80 GHz (ss_hot) | 4.35 GHz |
+| Track peaking; gain at 1 GHz | ≤ 1 dB; ±0.5 dB (project) | 0 dB; -0.04 dB | | 0 dB; -0.09 dB (ss_hot) | 0 dB; -0.12 dB |
+| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 76.5 dBc | 80.7 dBc | 71.9 dBc fast (ss_hot); 78.0 dBc low power (ss_hot) | 70.6; 77.9 dBc |
+| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 76.6 dBc worst | | 76.6 dBc (sample 2) | 76.4 dBc |
+| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | | | -61.9 dB (ff, fast, sample 5) | -62.4 dB |
+| Hold margin, 8 samples | ≥ 0.3 V (project) | | | 0.29988 V (ff_cold, low power, sample 5), listed | 0.317 V |
+| B' against B, 8 samples | ≤ 2 % (project) | | | 2.08 % (ff, low power, sample 4), listed | 1.07 % |
+| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.018 mV | 0.036 mV | 0.11 mV (ss_hot, low power) | 0.10 mV |
+| Power, tt | ≤ 125 mW, ≤ 36 mW | 58.5 mW | 33.8 mW | typical only | 58.5, 33.8 mW |
+| Model IM3 against the transistors | ≤ 3 dB | 0.99 dB | 0.63 dB | 1.26 dB (ss_hot, fast) | 1.21 dB |
+| Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.394 V | 0.421 V | 0.359 V (ss, fast) | 0.359 V |
+| Replica leakage in track | ≤ 0.1 % (project) | 0.0088 % | | 0.010 % (ss) | 0.010 % |
+| Supply current with EN low, settled | ≤ 100 µA (project) | 56.5 µA | 56.5 µA | 74.0 µA (ff_cold) | 74.0 µA |
+| Wake; mode change | ≤ 200 ns; ≤ 50 ns (project) | 28.5 ns; 0.45 ns | 16.7 ns; 0.70 ns | 35.0 ns; 12.5 ns (ss_hot, fast) | 35.0; 12.5 ns |
+| Start with no starting guess | ≤ 1 %FS (project) | 0.0072 %FS | 0.0076 %FS | 0.020 %FS (ss_hot, low power) | 0.025 %FS |
+| Largest npn13G2 V_CE, enable; start; park | ≤ 1.5 V | 1.225; 1.434; 1.243 V | 1.224; 1.410; 1.243 V | 1.437 (ff_cold); 1.449 (ff); 1.489 V (ss) | 1.352; 1.458; 1.492 V |
+| Largest V_CE, every other bench | ≤ 1.5 V | 1.21 V | 1.21 V | 1.32 V (feedthrough and sfdr, ff) | 1.32 V |
+| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.14 mV | | 0.22 mV (ss) | 0.21 mV |
 
 The IM3 rows use two tones of 0.15 V each (0.94 and 0.98 GHz fast, 0.22 and 0.26 GHz low power).
 doc/model.rst has the model's agreement at every corner. The SNR is an estimate from .noise of the
 track-mode macro integrated from 1 MHz to 200 GHz at the output, since ngspice has no periodic
 noise analysis.
 
+With the two blocks drawn, the track bandwidth rose from 5.71 to 6.33 GHz at tt and from 4.35 to
+4.80 GHz at ss_hot, because B lost its MIM (doc/failures.rst). The SNR estimate fell by 0.3 dB in
+fast mode (48.1 dB at ff against 48.4 dB) and the fast-mode SFDR at ss_hot rose from 70.6 to
+71.9 dBc. The two mismatch rows of the feedthrough bench missed: B' against B reached 2.08 %
+(sample 4 at ff, against 2 %) and the hold margin 0.29988 V (sample 5 at ff_cold in low power,
+against 0.3 V). The extraction draws the mismatch samples afresh. The nominal figures at ff
+moved little (B' against B 0.60 against 0.55 %, hold margin 0.386 against 0.387 V, hand-run
+feedthrough bench), and the same samples with the input stage as a schematic gave 0.51 % for
+sample 4 at ff. Both rows are in signoff/pending and have not yet been worked on.
+
 ### Noise at tt in fast mode
 
-Run Q's im3 bench integrates every device's noise1 spectrum. The parts add up to the integrated
-onoise_spectrum (0.575 mV) to within 1e-13 %, and that to ngspice's onoise_total (0.573 mV) to
-0.36 %. The output buffer's own devices make 17.5 % of the noise power (0.240 mV), which is not
-held; the rest (0.521 mV) is held with the sample. Run O had 0.591 mV, before the input
-cascodes' trickle was switched off while EN is high.
+The im3 bench of runs T and U integrates every device's noise1 spectrum. The parts add up to the
+integrated onoise_spectrum (0.595 mV) to within 1e-13 %, and that to ngspice's onoise_total
+(0.594 mV) to 0.37 %. The output buffer's own devices make 15.9 % of the noise power
+(0.237 mV), which is not held, and the rest (0.545 mV) is held with the sample. Run S had
+0.573 mV with the input stage as a schematic, whose B poles were lower.
 
 | Device | Block | Share of the output noise power |
 |---|---|---|
-| R_L, each side | input stage | 17.1 % |
-| R_E, each side | input stage | 12.1 % |
-| Q1, each side | input stage | 3.5 % |
-| each of the buffer's six follower cells | output buffer | 2.1 % |
+| R_L, each side | input stage | 17.5 % |
+| R_E, each side | input stage | 12.4 % |
+| Q1, each side | input stage | 3.6 % |
+| each of the core's four follower cells | core | 2.0 % |
 
-By block: input stage 66.1 %, output buffer 17.5 %, core 11.1 %, clock switch 3.5 %, the bench's
-50 Ω sources 1.8 %. The hold cascode and its keep-alive sinks make 3.8 % (hand-run .noise of the
-same circuit).
+By block: input stage 68.0 %, output buffer 15.9 %, core 10.9 %, clock switch 3.4 %, the bench's
+50 Ω sources 1.9 %.
 
 ### Margins not had
 
-- The hold margin is 0.317 V at worst (ff_cold, low power, mismatch sample 5), against 0.331 V in
-  run O. Sample 5 fell by 14 mV in both modes while samples 6 and 8 moved by +1 to +5 mV. We take
-  this to be the samples drawn afresh, since the four new switches come early in the netlist; that
-  was not checked further.
-- Sampled SFDR in fast mode fell by 1.0 to 1.6 dB at tt, ss, ff and ff_cold against run O (the
-  third harmonic, aliased to 859 MHz) and rose by 0.4 dB at ss_hot. The trickle's gate, no longer
-  on C1, is the only change in the signal path. The cause was not looked into further.
+- The two mismatch rows of the feedthrough bench, B' against B and the hold margin, miss on the
+  drawn input stage (above) and are in signoff/pending.
 - The hold cascode's keep-alive still flows in B: 7 µA mirrored plus a 2 to 3.5 µA trickle, against
-  50 µA before, 3.8 % of the output noise power at tt in fast mode. Its current is set by its own
-  V_BE alone, and every decade taken off it lifts the I_H switch's V_CE by 60 to 70 mV, where the
-  start bench at ff leaves 42 mV. Three attempts at a feeder from VCC are recorded in
-  doc/attempts/keepalive_in_b.rst, and the item stays in signoff/pending.
-- The follower headroom at ss in fast mode is 0.359 V against the project row's 0.35 V (run Q), and
-  the crossed corner ss_passives_fast misses it at 0.339 V on this circuit (doc/corners.rst).
-- The largest V_CE is 1.492 V in the park bench at ss (runs O and Q, extracted core; the input
-  cascode, EN raised again 50 ns after it fell, while the tails still ramp down), against 1.474 V
-  in run M, and 1.458 V in the start bench at ff (runs O and Q). Both are above the 1.45 V aimed at. The park figure rose with the replica
-  cascodes' tap, which deepens VCB's dip as EN rises by about 20 mV (hand-run park deck at ss,
-  extracted core).
+  50 µA before, 3.8 % of the output noise power at tt in fast mode (run O's circuit). Its current
+  is set by its own V_BE alone, and every decade taken off it lifts the I_H switch's V_CE by 60 to
+  70 mV. Three attempts at a feeder from VCC are recorded in doc/attempts/keepalive_in_b.rst, and
+  the item stays in signoff/pending.
+- The follower headroom at ss in fast mode is 0.359 V against the project row's 0.35 V (run U),
+  and the crossed corner ss_passives_fast misses it at 0.340 V (doc/corners.rst).
+- The largest V_CE is 1.489 V in the park bench at ss (run U; the input cascode, EN raised again
+  50 ns after it fell, while the tails still ramp down), above the 1.45 V aimed at. The start
+  bench at ff gives 1.449 V. In the enable bench at ff_cold in fast mode the input cascode (BP to
+  C1N) now reaches 1.437 V against 1.352 V in run S, with the stage drawn and B's MIM gone. The
+  cause was not looked into.
 - The im3 sweep (doc/im3_sweep.csv) was not run again on this circuit, so its figures are the
   earlier input stage's.
 
-signoff/pending lists the crossed miss, the keep-alive in B and the CI time. The model now agrees
-with the transistors within 1.21 dB at every corner and mode (run Q), inside both the locked 3 dB
-and the 1.5 dB budget.
+signoff/pending lists the two mismatch rows, the crossed miss, the keep-alive in B and the CI
+time. The model agrees with the transistors within 1.26 dB at every corner and mode (run U),
+inside both the locked 3 dB and the 1.5 dB budget.
 
-| Bench | Runs | CPU-minutes, run Q | CPU-minutes, run O |
+| Bench | Runs | CPU-minutes, run U | CPU-minutes, run S |
 |---|---|---|---|
-| sfdr | 13 | 133 | 101 |
-| enable | 12 | 60 | 57 |
-| start | 20 | 50 | 47 |
-| im3 | 10 | 48 | 35 |
-| feedthrough | 80 | 25 | 21 |
-| park | 20 | 16 | 15 |
-| function | 10 | 12 | 10 |
-| settle | 10 | 7 | 5 |
-| droop, track_ac, sfdr_floor | 12 | 4 | 3 |
-| faults (track_ac and function at every corner) | 15 | 12 | 8 |
+| sfdr | 13 | 124 | 112 |
+| enable | 12 | 65 | 66 |
+| im3 | 10 | 45 | 36 |
+| start | 20 | 33 | 48 |
+| feedthrough | 80 | 20 | 21 |
+| park | 20 | 18 | 16 |
+| function | 10 | 9 | 9 |
+| settle | 10 | 7 | 6 |
+| droop, track_ac, sfdr_floor | 12 | 3 | 4 |
 
-Run Q took 53 minutes on 8 cores: the spec check 2867 s, the faults 205 s, and the rest (the
-virtual environment, the Python tests, the layout and the core's own sign-off) about 2 minutes.
-Run R, on the same circuit and benches, took 47 minutes (2567 s and 172 s, 331 CPU-minutes in the
-spec check), and run O 42 minutes. The 45 minutes asked are not had, and the item is in signoff/pending. Run
-side by side on the same machine, the two-tone deck of this circuit took 6 to 11 % longer than
-run O's, so we take most of the rise to be the machine's load during run Q, which was not
-measured.
+The CPU-minutes are the run folders' file times. Run U took 48.6 minutes on 8 cores: the
+cowhold spec check 2540 s (323 CPU-minutes), its faults 210 s, and the rest (the virtual
+environment, the Python tests, the layout and the three blocks' own sign-offs) about 2.8 minutes.
+Run S, with only the core drawn, took 45.1 minutes, and the landing CI of its commit 42 minutes
+on the owner's machine. Extracting the two blocks made the sfdr deck about 16 % slower (8.3
+against 7.1 minutes at tt, side by side). The start deck's longer step and KLU took back most of
+that, and the enable deck, whose longer step was taken back after it stopped at ff in run T, went
+back to its old time. The 45 minutes asked are not had, and the item is in signoff/pending with
+its attempts (doc/attempts/ci_time.rst).
 
 ## Setting up and running
 
