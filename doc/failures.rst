@@ -589,4 +589,4 @@ KLU, so the step is back at 5 ps. The feedthrough bench's mismatch rows missed: 
 reached 2.08 % (sample 4 at ff) and the hold margin 0.29988 V (sample 5 at ff_cold, low power).
 The extraction draws the mismatch samples afresh, and the same samples of the same circuit with
 the stage as a schematic gave 0.51 % and a margin 20 mV higher at ff. Both rows are in
-signoff/pending until they are worked on.
+signoff/pending, and doc/attempts/replica_drive_hold_margin.rst has their spread over 24 samples.

@@ -197,7 +197,9 @@ fast mode (48.1 dB at ff against 48.4 dB) and the fast-mode SFDR at ss_hot rose 
 against 0.3 V). The extraction draws the mismatch samples afresh. The nominal figures at ff
 moved little (B' against B 0.60 against 0.55 %, hold margin 0.386 against 0.387 V, hand-run
 feedthrough bench), and the same samples with the input stage as a schematic gave 0.51 % for
-sample 4 at ff. Both rows are in signoff/pending and have not yet been worked on.
+sample 4 at ff. With 24 samples at ff the schematic reaches 1.85 % as well, and most of the spread
+comes from the stage's rppd (doc/attempts/replica_drive_hold_margin.rst). Both rows are in
+signoff/pending with one recorded attempt.
 
 ### Noise at tt in fast mode
 
