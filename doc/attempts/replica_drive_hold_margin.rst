@@ -53,6 +53,14 @@ Attempts
    but sample 2 at tt had no operating point in either mode ('timestep too small'), and the
    track bandwidth at ss_hot fell to 4.16 GHz against the 4 GHz row.
 
-The next attempt is wider and longer rppd in the stage for the same resistance, which takes their
-mismatch down as the square root of the area. Their own body capacitance then loads B and the
-emitters more, and the bandwidth has 0.8 GHz of margin at ss_hot to give.
+2. **Every rppd of the stage twice as wide and twice as long** (R_E w=8u l=19.76u, R_L w=8u
+   l=16.7u, the common resistor w=8u l=8.66u), in the schematic only, not drawn (feedthrough
+   bench at ff in fast mode with 24 samples, function and track_ac at tt and ss_hot, on a copy of
+   commit 572e0b1 with the stage as a schematic). Not kept, because it is not drawn yet. B'
+   against B fell to a mean of 0.42 %, sd 0.28 % and 1.49 % at worst, against 0.57, 0.34 and
+   1.85 % for the schematic of 4 µm resistors. The hold margin's mean fell by 8 mV to 0.385 V
+   (smallest 0.354 V). The gain went from 0.765 to 0.763 at tt, because the resistors' heads
+   halve, and the track bandwidth was 6.30 GHz at tt and 4.77 GHz at ss_hot.
+
+Drawing attempt 2 needs a wider column for each resistor, since an 8 µm rppd does not fit the
+input stage's 6.7 µm pitch, and the hold margin's 8 mV loss needs a cause before it is kept.

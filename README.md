@@ -199,7 +199,7 @@ moved little (B' against B 0.60 against 0.55 %, hold margin 0.386 against 0.387 
 feedthrough bench), and the same samples with the input stage as a schematic gave 0.51 % for
 sample 4 at ff. With 24 samples at ff the schematic reaches 1.85 % as well, and most of the spread
 comes from the stage's rppd (doc/attempts/replica_drive_hold_margin.rst). Both rows are in
-signoff/pending with one recorded attempt.
+signoff/pending with two recorded attempts.
 
 ### Noise at tt in fast mode
 
