@@ -96,7 +96,8 @@ circuit/cowhold.spice only wires the blocks. Its ports are
 The core, the input stage and the output buffer are drawn, each by a short gdstk script in
 layout/ from the kit's fixed npn13G2 cell and the kit's PCells, and `make layout` extracts them
 (Magic, capacitance only). The bias and the clock switch are still schematics. `make pictures`
-draws the pictures below with KLayout.
+draws the pictures below with KLayout. The sizes and wiring capacitances in the table are from
+the extracted layouts of `make layout` at commit 2ad517a, the circuit of runs U and V.
 
 | Block | Size | Devices drawn | Wiring on the signal nets, each side |
 |---|---|---|---|
