@@ -10,10 +10,15 @@
 .param fin={5/32*fs}
 .param toff=10n
 .param ton=60n
-.param tstop={ton+60n}
+.param tlong={ton+60n}
+.param tback={tlong+200n}
+.param tstop={tback+60n}
 .param tramp=1n
 
-VEN en 0 PWL(0 {vdd} {toff} {vdd} {toff+tramp} 0 {ton} 0 {ton+tramp} {vdd})
+* EN is raised again 50 ns after it falls, while the input stage's tails still ramp down, and
+* then falls once more and stays low for 200 ns, past the point where the tails have stopped.
+VEN en 0 PWL(0 {vdd} {toff} {vdd} {toff+tramp} 0 {ton} 0 {ton+tramp} {vdd}
++ {tlong} {vdd} {tlong+tramp} 0 {tback} 0 {tback+tramp} {vdd})
 VMODE mode 0 {lp*vdd}
 VINP inp_s 0 SIN({vcm_in} {vfs/4} {fin})
 VINN inn_s 0 SIN({vcm_in} {-vfs/4} {fin})
@@ -26,8 +31,9 @@ RCLKP clkp_s clkp 50
 RCLKN clkn_s clkn 50
 
 .options method=gear reltol=1e-4
-* With the clock still, the fastest edges are EN's 1 ns ramps.
-.tran 10p {tstop}
+* With the clock still, the fastest edges are EN's 1 ns ramps. The run is 380 ns long, and a 25 ps
+* step gave the same largest V_CE as 10 ps to 0.4 mV in less than half the time (ss and ss_hot, fast).
+.tran 25p {tstop}
 
 .control
 save v(en) v(inp_s) v(inn_s)
