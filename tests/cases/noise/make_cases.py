@@ -5,7 +5,9 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 GENERATOR = "tests/cases/noise/make_cases.py"
-FREQUENCY = np.logspace(6, 10, 17)       # 1 MHz to 10 GHz, 4 points a decade
+# 1 MHz to 10 GHz, 4 points a decade, rounded to ten digits: np.logspace's last bit differs between
+# hosts, and the cases are compared with their generator's output character by character.
+FREQUENCY = np.array([float(f"{10 ** (6 + step / 4):.9e}") for step in range(17)])
 POLE_HZ = 1e9
 UNIT = 1e-9                              # V/sqrt(Hz)
 
