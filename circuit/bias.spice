@@ -12,11 +12,13 @@ XMNE ENB EN GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMOFF IREF ENB GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ takes all of IREF at under 0.1 V
 
 * STIFF-PATH ENABLE
-* The stiff cascode-base paths stay on while EN is high or the tails still run. When EN falls
-* they hold until the tails have died, so VCB rises with B and no cascode emitter is left
-* behind. On waking they join at once with EN.
-XMTS TAILSOFF VGN GND GND sg13_hv_nmos w=10u l=0.5u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ one tail unit, 50 uA
-XMTU TAILSOFF GND VCC VCC sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ weak pull-up, so the sense trips near a tenth of the tail current
+* The stiff cascode-base paths stay on while EN is high or the input stage's tails still run.
+* When EN falls they hold until the tail switches' gates are below an NMOS threshold, so VCB
+* rises with B and no cascode emitter is left behind. On waking they join at once with EN.
+* The sense watches VTS rather than the mirrors' gate line, because the tails outlast the mirrors
+* by tens of ns, and on the weak divider alone VCB sags under the input cascodes' base current.
+XMTS TAILSOFF VTS GND GND sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ trips with the tails under 5 %, small to keep VTS's ramp
+XMTU TAILSOFF GND VCC VCC sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ weak pull-up, a few uA
 XMSA1 STIFF ENB VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSA2 STIFF TAILSOFF VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSA3 STIFF ENB STACK GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -98,7 +100,7 @@ XRWBC VBC GND GND rppd w=1u l=967u           $ 250 kohm, 10 uA
 
 * TAIL SWITCHES
 * The input stage's tails switch with EN: their gates are charged and discharged by about 6 uA, so
-* the tails ramp over a few ns and every cascode emitter follows its base. VCB's mirror joins only
+* the tails ramp over about 20 ns and every cascode emitter follows its base. VCB's mirror joins only
 * once the tails are up, and leaves as they start to fall, so B is already down whenever VCB is
 * below its rest level. Switched in 0.2 ns, the tails pulled the input pair's emitters down before
 * C1 had moved, and Q1 saw 1.6 V.

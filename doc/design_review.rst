@@ -488,3 +488,24 @@ sense). The reviewer did not run mismatch, sampled SFDR, settling, droop or the 
        based on the tap under VCB, and has 0.32 V there (hand-run operating point). In run O
        every enable and park run finished at every corner and both modes.
      - enable, park
+
+Finding after sign-off
+----------------------
+
+Found in a hand-run park deck with EN held low, after run U.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - A1
+     - EN low for 200 ns at ss_hot: 1.55 V on an input cascode, as VCB sagged on the weak
+       divider before the tails stopped.
+     - high
+     - The stiff paths now wait for the tails (doc/failures.rst).
+     - vce_park, vce_park_ss_high

@@ -590,3 +590,31 @@ reached 2.08 % (sample 4 at ff) and the hold margin 0.29988 V (sample 5 at ff_co
 The extraction draws the mismatch samples afresh, and the same samples of the same circuit with
 the stage as a schematic gave 0.51 % and a margin 20 mV higher at ff. Both rows are in
 signoff/pending, and doc/attempts/replica_drive_hold_margin.rst has their spread over 24 samples.
+
+Input cascode V_CE in a long power-down
+---------------------------------------
+
+With EN held low for 200 ns, the park bench put 1.523 V on the input cascode (BP to C1N) at
+ss_hot in fast mode, 66 ns after EN fell, and 1.547 V at ss with the supply at 3.465 V (`signoff
+sim` of park, drawn blocks extracted). The bench had raised EN again 50 ns after it fell, while
+the tails still ran at ss_hot, and the start bench begins from a settled power-down, so no bench
+had held EN low until the tails stopped. The sense that released the stiff paths of VCB and VCT
+watched the mirrors' gate line and tripped about 10 ns after EN fell, while the tail switches'
+gates, discharged by a few µA, kept the input stage running for another 80 ns. The input and
+replica cascodes' base current then pulled VCB down on the weak divider alone, to 2.22 V against
+its 2.60 V rest level, and when the tails stopped B rose to VCC before VCB recovered.
+
+The sense device now has its gate on the tail switches' gates instead of the gate line, so the
+stiff paths hold VCB at its rest level until the tails are under 5 % of their current. No device
+was added or removed, because the kit's mismatch models draw four numbers for each MOS in netlist
+order, and a new device in the bias block would move the draws of every block after it. `signoff
+sim` of feedthrough at ff gave run U's figures to the last printed digit (replica_drive 2.07934 %
+at sample 4). The sense was made 2 µm wide. At its former 10 µm its gate slowed the tail switches'
+ramp by about 7 %, and the wake after the long power-down put 1.364 V on an input cascode at
+ss_hot, against 1.346 V at 2 µm. A third input on the stiff paths' gate, from the tail switches'
+own inverter, gave 1.329 V at ss_hot but added two MOS and was not kept.
+
+With the mend, `signoff sim` of park gave 1.355 V at tt, 1.389 V at ss, 1.346 V at ss_hot,
+1.365 V at ff and 1.424 V at ff_cold, and 1.432 V at ss with the supply at 3.465 V. The park
+bench now drops EN a second time and holds it low for 200 ns, at a 25 ps step, which gave the
+10 ps step's largest V_CE to 0.4 mV at ss and ss_hot.

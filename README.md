@@ -55,20 +55,23 @@ of VCC below VCC. The replica cascodes sit on a tap of VCB's divider about 75 mV
 runs up to 85 mV under B's hold level at ff, where the tails run 16 % high and I_H does not, and
 the replica cascode would otherwise near saturation at the input's crest.
 
-When EN falls, IREF is shunted and every mirror decays. The stiff paths that set VCB and VCT
-stay on until a sense on the gate line shows the mirrors below a tenth of their current. At that
-point the tail switches' gates start to discharge through a few µA, so the input stage's current
-ramps down over some tens of ns, and VCB's mirror stops once the gates are below half of VCC.
-Then the gate lines are grounded and weak always-on dividers hold every cascode base, VCB at
-0.83·VCC, the level its stiff path rests at with the mirror off, so that no V_CE rises to VCC.
-A trickle of a few µA through each input cascode holds its emitter near VCB less a V_BE. A small
+When EN falls, IREF is shunted and every mirror decays within about 20 ns. VCB's mirror stops
+with them, so VCB rises to 0.83·VCC, the level its stiff path rests at with the mirror off. The
+tail switches' gates discharge through a few µA, so the input stage's current ramps down and
+stops about 60 ns after EN falls at tt and 95 ns at ss_hot (hand-run park decks, drawn blocks
+extracted). The stiff paths that set VCB and VCT stay on until a sense on those gates shows them
+below an NMOS threshold, with the tails under 5 % of their current (a DC sweep of the sense and
+one tail switch at the five corners), so VCB holds its rest level under the input cascodes' base
+current until the tails have stopped. Then the gate lines are grounded and weak always-on
+dividers hold every cascode base, VCB at the same 0.83·VCC, so that no V_CE rises to VCC. A
+trickle of a few µA through each input cascode holds its emitter near VCB less a V_BE. A small
 switch at the emitter opens it while EN is high, so that neither its noise nor its long gate
-reaches the signal. When EN rises the stiff paths join at once, VCB does not move because its rest level equals the
-divider's, and the tails ramp on over a few ns once the mirrors are up, so every cascode emitter
-follows its base. On the way down the sinks under the cascode bases let go first and their
-pull-ups a fraction of a nanosecond later, so the bases barely move as the paths open. The macro
-reaches its operating point from either clock phase and either EN level with no starting
-guess.
+reaches the signal. When EN rises the stiff paths join at once, VCB does not move because its
+rest level equals the divider's, and the tails ramp on over about 20 ns as their gates charge, so
+every cascode emitter follows its base. VCB's mirror joins once the tails are up. On the way down
+the sinks under the cascode bases let go first and their pull-ups a fraction of a nanosecond
+later, so the bases barely move as the paths open. The macro reaches its operating point from
+either clock phase and either EN level with no starting guess.
 
 | Block | File | Current a side, fast | Current a side, low power |
 |---|---|---|---|
