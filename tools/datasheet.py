@@ -702,7 +702,8 @@ def printed_table(run, bench, names, description):
 
 def enable_section(run):
     lines = []
-    for name, caption in (("wake", "Wake time, EN rising to held samples within 1 %FS"),
+    for name, caption in (("wake", "Wake time after EN was low for 40 ns, EN rising to held samples within 1 %FS "
+                                    "(a wake from a settled power-down takes longer and was not measured)"),
                           ("mode_change", "Mode change, MODE returning to held samples within 1 %FS")):
         table = corner_mode_table(run, name, "ns", caption)
         if table:

@@ -182,7 +182,7 @@ and 27 C.
 | Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.394 V | 0.421 V | 0.359 V (ss, fast) | 0.359 V |
 | Replica leakage in track | ≤ 0.1 % (project) | 0.0088 % | | 0.010 % (ss) | 0.010 % |
 | Supply current with EN low, settled | ≤ 100 µA (project) | 56.5 µA | 56.5 µA | 74.0 µA (ff_cold) | 74.0 µA |
-| Wake; mode change | ≤ 200 ns; ≤ 50 ns (project) | 28.5 ns; 0.45 ns | 16.7 ns; 0.70 ns | 35.0 ns; 12.5 ns (ss_hot, fast) | 35.0; 12.5 ns |
+| Wake after EN low for 40 ns (from a settled power-down longer, not measured); mode change | ≤ 200 ns; ≤ 50 ns (project) | 28.5 ns; 0.45 ns | 16.7 ns; 0.70 ns | 35.0 ns; 12.5 ns (ss_hot, fast) | 35.0; 12.5 ns |
 | Start with no starting guess | ≤ 1 %FS (project) | 0.0072 %FS | 0.0076 %FS | 0.020 %FS (ss_hot, low power) | 0.025 %FS |
 | Largest npn13G2 V_CE, enable; start; park | ≤ 1.5 V | 1.225; 1.434; 1.243 V | 1.224; 1.410; 1.243 V | 1.437 (ff_cold); 1.449 (ff); 1.489 V (ss) | 1.352; 1.458; 1.492 V |
 | Largest V_CE, every other bench | ≤ 1.5 V | 1.21 V | 1.21 V | 1.32 V (feedthrough and sfdr, ff) | 1.32 V |
