@@ -12,3 +12,4 @@
 .nodeset v(xdut.xin.kp)=0 v(xdut.xin.kn)=0 v(xdut.xin.krp)=0 v(xdut.xin.krn)=0
 .nodeset v(xdut.xclk.esp)=0.77 v(xdut.xclk.esn)=0.77 v(xdut.xclk.ehp)=0.77 v(xdut.xclk.ehn)=0.77
 .nodeset v(xdut.xbias.tailsoff)=0 v(xdut.xbias.stiff)={vdd} v(xdut.xbias.stiffb)=0 v(xdut.xbias.stiffon)={vdd} v(xdut.xbias.stiffoff)=0
+.nodeset v(xdut.xbias.vcbd)=0 v(xdut.xbias.vctd)=0

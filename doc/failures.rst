@@ -618,3 +618,18 @@ With the mend, `signoff sim` of park gave 1.355 V at tt, 1.389 V at ss, 1.346 V 
 1.365 V at ff and 1.424 V at ff_cold, and 1.432 V at ss with the supply at 3.465 V. The park
 bench now drops EN a second time and holds it low for 200 ns, at a 25 ps step, which gave the
 10 ps step's largest V_CE to 0.4 mV at ss and ss_hot.
+
+The first clean-clone CI of the mend (run W, commit cc90410) ended SIGNOFF FAIL on two runs that
+gave no value, not on a missed figure. The operating point of mismatch sample 2 at tt in fast mode
+failed in the feedthrough and sfdr benches ('Transient op failed, timestep too small' at the
+follower XQF2N), as it had once before the 1 TΩ shunt. The same deck with the sense's gate back on
+the gate line found it by source stepping, so the sense's new gate had changed the stepping's
+path, not the solution. The starting guess now holds the stiff sinks' drains VCBD and VCTD at 0 V,
+their level with EN high, and the operating point then solves by gmin stepping, with the hold
+margin of that sample within 0.01 mV of the former circuit's (hand-run feedthrough deck).
+
+In the same run one planted fault's build failed. Both faults rebuild the input stage at once, and
+the kit's PCell library writes and deletes one fixed file in the temporary folder, so one build
+removed the other's file. Two builds of the input stage side by side failed once in four rounds.
+Each PCell run now has a temporary folder of its own, and six rounds side by side passed. The
+extracted netlists of the three blocks are unchanged.

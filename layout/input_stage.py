@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -237,8 +238,11 @@ def kit_devices(library):
     cells = {}
     for name, (device, params) in PCELLS.items():
         path = DEVICE_FOLDER / f"{name}.gds"
-        subprocess.run([python, "-c", PCELL_SCRIPT, device, json.dumps(params), str(path)],
-                       check=True, stdout=subprocess.DEVNULL)
+        # The kit's PCell library writes and deletes one fixed file in the temporary folder, so two
+        # builds at once (the planted faults) break each other unless each PCell run has its own.
+        with tempfile.TemporaryDirectory() as scratch:
+            subprocess.run([python, "-c", PCELL_SCRIPT, device, json.dumps(params), str(path)],
+                           check=True, stdout=subprocess.DEVNULL, env={**os.environ, "TMPDIR": scratch})
         cell = gdstk.read_gds(str(path)).top_level()[0]
         cell.name = name
         library.add(cell)

@@ -3,6 +3,7 @@
 import math
 import os
 import subprocess
+import tempfile
 from collections import namedtuple
 from pathlib import Path
 
@@ -190,8 +191,11 @@ def make_unit():
         "layout.write(path, options)\n"
     )
     path = OUTPUT.parent / "out_buffer_unit.gds"
-    subprocess.run([KLAYOUT_PYTHON, "-c", script, UNIT["w"], UNIT["l"], str(UNIT["ng"]), str(path)],
-                   check=True, env={**os.environ, "PDK_ROOT": str(PDK.parent)})
+    # A temporary folder of its own, because the kit's PCell library writes and deletes one fixed
+    # file there.
+    with tempfile.TemporaryDirectory() as scratch:
+        subprocess.run([KLAYOUT_PYTHON, "-c", script, UNIT["w"], UNIT["l"], str(UNIT["ng"]), str(path)],
+                       check=True, env={**os.environ, "PDK_ROOT": str(PDK.parent), "TMPDIR": scratch})
     cell = gdstk.read_gds(str(path)).top_level()[0]
     cell.name = "out_buffer_unit"
     return cell
