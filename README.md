@@ -146,8 +146,19 @@ core, input stage and output buffer extracted by Magic (capacitance only), with 
 clock switch as schematics and the wires between the blocks estimated. The runs, on 2026-12-22
 unless said otherwise:
 
+- Run X: the clean-clone `.ci/run` of commit 6ed2590 on 2026-12-23, with an empty HOME and a copy
+  of the locked files beside the clone, after the stiff paths were made to wait for the input
+  stage's tails and the park bench to hold EN low for 200 ns. doc/datasheet.md is generated from
+  its run folder. The three blocks' own configurations ended SIGNOFF PASS. cowhold ended SIGNOFF
+  OPEN: 35 of its 37 spec items passed, the two missed rows are listed in signoff/pending, and its
+  faults passed 2 of 2. It took 19.1 minutes on a host that ran the same spec check in 128
+  CPU-minutes, against 323 in run U. Every figure of the function, track_ac, sfdr, feedthrough,
+  settle, droop and im3 benches equals run U's to the digits printed below, except the hold margin
+  (0.29992 against 0.29988 V) and the droop (0.216 against 0.215 mV).
+- Run W: the same for commit cc90410, which ended SIGNOFF FAIL on runs that gave no value
+  (doc/failures.rst). Its figures equal run X's wherever both have one.
 - Run U: the clean-clone `.ci/run` of commit 2ad517a, with an empty HOME and a copy of the
-  locked files beside the clone. doc/datasheet.md is generated from its run folder. The three blocks'
+  locked files beside the clone. The three blocks'
   own configurations ended SIGNOFF PASS. cowhold ended SIGNOFF OPEN: 34 of its 36 spec items
   passed, the two missed rows are listed in signoff/pending, and its faults passed 2 of 2. It
   took 48.6 minutes.
@@ -156,37 +167,37 @@ unless said otherwise:
   back at 5 ps in run U. The figures of every other bench equal run U's.
 - Run S: the clean-clone `.ci/run` of commit d10e017 on 2026-12-21, with only the core drawn and
   the input stage (with a 9.2 fF MIM on each B line) and the buffer as schematics. Both
-  configurations ended SIGNOFF PASS in 45.1 minutes. The table's last column gives its worst
-  figures, with the input stage and the buffer as schematics.
+  configurations ended SIGNOFF PASS in 45.1 minutes.
 - Hand-run decks of the macro at single corners, named where used.
 
 The runs before run S are described in the README of commit d10e017, and those of the earlier
 input stage (split transistor tails), runs A to K, in the README of commit 125cd94. tt is 3.3 V
 and 27 C.
 
-| Row | Limit | tt, fast | tt, low power | Worst, run U | Worst, run S |
+| Row | Limit | tt, fast | tt, low power | Worst, run X | Worst, run U |
 |---|---|---|---|---|---|
-| Function, fit error | ≤ 1 %FS | 0.0051 %FS | 0.0050 %FS | 0.0096 %FS (ss_hot, fast) | 0.0098 %FS |
+| Function, fit error | ≤ 1 %FS | 0.0051 %FS | 0.0050 %FS | 0.0096 %FS (ss_hot, fast) | 0.0096 %FS |
 | DC gain, fitted | 0.677 to 0.853 (project, 0.76 ± 1 dB) | 0.765 | 0.770 | 0.752 (ss_hot, fast) to 0.783 (ff_cold, low power) | 0.752 to 0.783 |
-| SNR at full scale, .noise estimate | ≥ 47 dB (project) | 48.9 dB | 51.3 dB | 48.1 dB (ff, fast) | 48.4 dB |
-| Track bandwidth | ≥ 3 GHz; ≥ 4 GHz (project) | 6.33 GHz | | 4.80 GHz (ss_hot) | 4.35 GHz |
-| Track peaking; gain at 1 GHz | ≤ 1 dB; ±0.5 dB (project) | 0 dB; -0.04 dB | | 0 dB; -0.09 dB (ss_hot) | 0 dB; -0.12 dB |
-| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 76.5 dBc | 80.7 dBc | 71.9 dBc fast (ss_hot); 78.0 dBc low power (ss_hot) | 70.6; 77.9 dBc |
-| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 76.6 dBc worst | | 76.6 dBc (sample 2) | 76.4 dBc |
-| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | | | -61.9 dB (ff, fast, sample 5) | -62.4 dB |
-| Hold margin, 8 samples | ≥ 0.3 V (project) | | | 0.29988 V (ff_cold, low power, sample 5), listed | 0.317 V |
-| B' against B, 8 samples | ≤ 2 % (project) | | | 2.08 % (ff, low power, sample 4), listed | 1.07 % |
-| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.018 mV | 0.036 mV | 0.11 mV (ss_hot, low power) | 0.10 mV |
+| SNR at full scale, .noise estimate | ≥ 47 dB (project) | 48.9 dB | 51.3 dB | 48.1 dB (ff, fast) | 48.1 dB |
+| Track bandwidth | ≥ 3 GHz; ≥ 4 GHz (project) | 6.33 GHz | | 4.80 GHz (ss_hot) | 4.80 GHz |
+| Track peaking; gain at 1 GHz | ≤ 1 dB; ±0.5 dB (project) | 0 dB; -0.04 dB | | 0 dB; -0.09 dB (ss_hot) | 0 dB; -0.09 dB |
+| Sampled SFDR, 953 MHz fast, 238 MHz low power | ≥ 48, ≥ 50 dBc | 76.5 dBc | 80.7 dBc | 71.9 dBc fast (ss_hot); 78.0 dBc low power (ss_hot) | 71.9; 78.0 dBc |
+| Sampled SFDR in 3 mismatch samples, fast, tt | ≥ 48 dBc (project) | 76.6 dBc worst | | 76.6 dBc (sample 2) | 76.6 dBc |
+| Hold feedthrough at 1 GHz, 8 mismatch samples | ≤ -50 dB | | | -61.9 dB (ff, fast, sample 5) | -61.9 dB |
+| Hold margin, 8 samples | ≥ 0.3 V (project) | | | 0.29992 V (ff_cold, low power, sample 5), listed | 0.29988 V |
+| B' against B, 8 samples | ≤ 2 % (project) | | | 2.08 % (ff, low power, sample 4), listed | 2.08 % |
+| Settling 180 ps after the hold edge | ≤ 1.2 mV | 0.018 mV | 0.036 mV | 0.11 mV (ss_hot, low power) | 0.11 mV |
 | Power, tt | ≤ 125 mW, ≤ 36 mW | 58.5 mW | 33.8 mW | typical only | 58.5, 33.8 mW |
-| Model IM3 against the transistors | ≤ 3 dB | 0.99 dB | 0.63 dB | 1.26 dB (ss_hot, fast) | 1.21 dB |
+| Model IM3 against the transistors | ≤ 3 dB | 0.99 dB | 0.63 dB | 1.26 dB (ss_hot, fast) | 1.26 dB |
 | Follower V_CE over full-scale steps | ≥ 0.35 V (project) | 0.394 V | 0.421 V | 0.359 V (ss, fast) | 0.359 V |
 | Replica leakage in track | ≤ 0.1 % (project) | 0.0088 % | | 0.010 % (ss) | 0.010 % |
 | Supply current with EN low, settled | ≤ 100 µA (project) | 56.5 µA | 56.5 µA | 74.0 µA (ff_cold) | 74.0 µA |
-| Wake after EN low for 40 ns (from a settled power-down longer, not measured); mode change | ≤ 200 ns; ≤ 50 ns (project) | 28.5 ns; 0.45 ns | 16.7 ns; 0.70 ns | 35.0 ns; 12.5 ns (ss_hot, fast) | 35.0; 12.5 ns |
-| Start with no starting guess | ≤ 1 %FS (project) | 0.0072 %FS | 0.0076 %FS | 0.020 %FS (ss_hot, low power) | 0.025 %FS |
-| Largest npn13G2 V_CE, enable; start; park | ≤ 1.5 V | 1.225; 1.434; 1.243 V | 1.224; 1.410; 1.243 V | 1.437 (ff_cold); 1.449 (ff); 1.489 V (ss) | 1.352; 1.458; 1.492 V |
+| Wake after EN low for 40 ns (from a settled power-down longer, not measured); mode change | ≤ 200 ns; ≤ 50 ns (project) | 20.4 ns; 0.45 ns | 14.7 ns; 0.70 ns | 21.9 ns; 12.5 ns (ss_hot, fast) | 35.0; 12.5 ns |
+| Start with no starting guess | ≤ 1 %FS (project) | 0.0078 %FS | 0.0079 %FS | 0.021 %FS (ss_hot, low power) | 0.020 %FS |
+| Largest npn13G2 V_CE, enable; start; park (EN low 50 ns, then 200 ns) | ≤ 1.5 V | 1.229; 1.434; 1.355 V | 1.230; 1.411; 1.341 V | 1.365 (ff_cold); 1.453 (ff); 1.424 V (ff_cold) | 1.437; 1.449; 1.489 V (park with EN low 50 ns only) |
+| Largest V_CE in enable; park, ss at 3.465 V | ≤ 1.5 V | | | 1.352; 1.432 V (fast) | 1.352 V; park not run there |
 | Largest V_CE, every other bench | ≤ 1.5 V | 1.21 V | 1.21 V | 1.32 V (feedthrough and sfdr, ff) | 1.32 V |
-| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.14 mV | | 0.22 mV (ss) | 0.21 mV |
+| Droop over 250 ps at 85 C (stretch) | ≤ 2 mV | 0.14 mV | | 0.22 mV (ss) | 0.22 mV |
 
 The IM3 rows use two tones of 0.15 V each (0.94 and 0.98 GHz fast, 0.22 and 0.26 GHz low power).
 doc/model.rst has the model's agreement at every corner. The SNR is an estimate from .noise of the
@@ -234,39 +245,41 @@ By block: input stage 68.0 %, output buffer 15.9 %, core 10.9 %, clock switch 3.
   the item stays in signoff/pending.
 - The follower headroom at ss in fast mode is 0.359 V against the project row's 0.35 V (run U),
   and the crossed corner ss_passives_fast misses it at 0.340 V (doc/corners.rst).
-- The largest V_CE is 1.489 V in the park bench at ss (run U; the input cascode, EN raised again
-  50 ns after it fell, while the tails still ramp down), above the 1.45 V aimed at. The start
-  bench at ff gives 1.449 V. In the enable bench at ff_cold in fast mode the input cascode (BP to
-  C1N) now reaches 1.437 V against 1.352 V in run S, with the stage drawn and B's MIM gone. The
-  cause was not looked into.
+- The largest V_CE is 1.453 V on the I_H switch in the start bench at ff, low power, EN low at
+  time zero (run X), above the 1.45 V aimed at. The park bench gives 1.432 V on the input cascodes
+  at ss with the supply at 3.465 V and 1.424 V at ff_cold, and the enable bench 1.365 V at ff_cold.
 - The im3 sweep (doc/im3_sweep.csv) was not run again on this circuit, so its figures are the
   earlier input stage's.
 
 signoff/pending lists the two mismatch rows, the crossed miss, the keep-alive in B and the CI
-time. The model agrees with the transistors within 1.26 dB at every corner and mode (run U),
+time. The model agrees with the transistors within 1.26 dB at every corner and mode (run X),
 inside both the locked 3 dB and the 1.5 dB budget.
 
-| Bench | Runs | CPU-minutes, run U | CPU-minutes, run S |
+| Bench | Runs, run X | CPU-minutes, run X | CPU-minutes, run U |
 |---|---|---|---|
-| sfdr | 13 | 124 | 112 |
-| enable | 12 | 65 | 66 |
-| im3 | 10 | 45 | 36 |
-| start | 20 | 33 | 48 |
-| feedthrough | 80 | 20 | 21 |
-| park | 20 | 18 | 16 |
-| function | 10 | 9 | 9 |
-| settle | 10 | 7 | 6 |
-| droop, track_ac, sfdr_floor | 12 | 3 | 4 |
+| sfdr | 13 | 44 | 124 |
+| enable | 12 | 26 | 65 |
+| im3 | 10 | 17 | 45 |
+| start | 20 | 14 | 33 |
+| park | 24 (20 in run U) | 10 | 18 |
+| feedthrough | 80 | 9 | 20 |
+| function | 10 | 4 | 9 |
+| settle | 10 | 2 | 7 |
+| droop, track_ac, sfdr_floor | 12 | 1 | 3 |
 
-The CPU-minutes are the run folders' file times. Run U took 48.6 minutes on 8 cores: the
+The CPU-minutes are the run folders' file times. Run X took 19.1 minutes on 8 cores: the cowhold
+spec check 986 s (128 CPU-minutes) and its faults 84 s. It ran on a faster host than run U, whose
+spec check took 323 CPU-minutes for benches that differ only in the park bench, so the two times
+do not compare. The park bench now runs 380 ns at a 25 ps step, against 120 ns at 10 ps. Run U took 48.6 minutes on 8 cores: the
 cowhold spec check 2540 s (323 CPU-minutes), its faults 210 s, and the rest (the virtual
 environment, the Python tests, the layout and the three blocks' own sign-offs) about 2.8 minutes.
 Run S, with only the core drawn, took 45.1 minutes, and the landing CI of its commit 42 minutes
 on the owner's machine. Extracting the two blocks made the sfdr deck about 16 % slower (8.3
 against 7.1 minutes at tt, side by side). The start deck's longer step and KLU took back most of
 that, and the enable deck, whose longer step was taken back after it stopped at ff in run T, went
-back to its old time. The 45 minutes asked are not had, and the item is in signoff/pending with
-its attempts (doc/attempts/ci_time.rst).
+back to its old time. The landing CI of run U's work took 52 minutes on the owner's machine, so the
+45 minutes asked are not shown there yet, and the item stays in signoff/pending with its attempts
+(doc/attempts/ci_time.rst) until a landing CI shows them.
 
 ## Setting up and running
 
