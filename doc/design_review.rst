@@ -492,7 +492,8 @@ sense). The reviewer did not run mismatch, sampled SFDR, settling, droop or the 
 Finding after sign-off
 ----------------------
 
-Found in a hand-run park deck with EN held low, after run U.
+Found after run U with EN held low for 200 ns in the park bench (`signoff sim`, drawn blocks
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +505,7 @@ Found in a hand-run park deck with EN held low, after run U.
      - Fix or reason for none
      - Test or run
    * - A1
-     - EN low for 200 ns at ss_hot: 1.55 V on an input cascode, as VCB sagged on the weak
+     - EN low for 200 ns at ss_hot: 1.523 V on an input cascode, as VCB sagged on the weak
        divider before the tails stopped.
      - high
      - The stiff paths now wait for the tails (doc/failures.rst).
