@@ -92,6 +92,7 @@ COMMON_SLOTS = (2.25, 3.20)  # common resistor's VRC and VCC ends, short of the 
 # Rows from the bottom edge up. The trickle devices run the full height at the sides, so the
 # spare height sits in the cascode line, where it costs least.
 GND_RAIL = 0.5
+SWITCH_TIE = 1.5             # substrate tie between the rail and the lower tail switch, on the axis
 TRICKLE_BOTTOM = 2.0
 LOWER_SWITCH = 2.6
 UPPER_SWITCH = 5.6
@@ -424,6 +425,10 @@ def tail_switches(drawing, cells):
     # sources to the ground rail at both ends
     for side in (-1, 1):
         drawing.vertical(2, side * (SWITCH_HALF + 0.85), GND_RAIL - 0.5, UPPER_SWITCH + 2.06)
+
+    # The risers' ties are over 20 um from the middle of the switches (LU.b): one more on the axis.
+    drawing.tie(0, SWITCH_TIE, 2)
+    drawing.vertical(2, 0, GND_RAIL, SWITCH_TIE)
     return drains
 
 
