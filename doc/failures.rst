@@ -592,10 +592,11 @@ the stage as a schematic gave 0.51 % and a margin 20 mV higher at ff. Both rows 
 signoff/pending, and doc/attempts/replica_drive_hold_margin.rst has their spread over 24 samples.
 
 The middle of the lower tail switch, at the axis, lay 20.5 µm from the nearest substrate tie, on
-the ground risers, over the 20 µm of the kit's latch-up rule LU.b. The kit's KLayout deck passed
-it, since it flags only an N+Activ shape with no part within reach, and the switch's ends are. A
-tie on the axis between the ground rail and the lower switch now brings every part of both
-switches within 20 µm; it moved the extracted INP and INN capacitance to GND by 0.02 aF.
+the ground risers, over the 20 µm of the kit's latch-up rule LU.b (distance measured on the
+drawn input stage of commit aeb3a8d). The kit's KLayout deck passed it, since it flags only an
+N+Activ shape with no part within reach, and the switch's ends are. A tie on the axis between
+the ground rail and the lower switch now brings every part of both switches within 20 µm; in
+the Magic extraction of `make layout` it moved INP and INN to GND by 0.02 aF.
 
 Input cascode V_CE in a long power-down
 ---------------------------------------
