@@ -119,8 +119,9 @@ replica inboard, so the main and replica pairs are interdigitated about the axis
 reach the top edge in the core's order. The tail resistors R_E and the loads R_L are 4 µm rppd
 in rows of one orientation with a dummy at each end. INP and INN cross once at the axis, on
 Metal3 and Metal5. The 80 µm trickle devices run up both sides and set the height. Substrate
-ties on the ground risers, at the ends of the pair rows and on the axis below the 35 µm tail
-switches keep every part of the NMOS within 20 µm of a tie (the kit's latch-up rule LU.b). B has no
+ties on the ground risers, at the ends of the pair rows and on the axis below the tail switches'
+35 µm fingers keep every part of the stage's NMOS within 20 µm of a tie (the kit's latch-up rule
+LU.b). B has no
 MIM: R_L with B's own wiring sets the pole (doc/failures.rst, Drawn input stage and output
 buffer).
 
